@@ -1,0 +1,7 @@
+# Python measurement code
+
+PYTHON ?= python3
+
+.PHONY: test
+test:
+	$(PYTHON) -m pytest -q tests
