@@ -1,0 +1,34 @@
+# avertbitloss build and benches
+CONFIG := signoff/avertbitloss.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: all netlists test retention canary ldo signoff clean
+
+all: netlists cosim
+
+include mk/*.mk
+
+netlists: spice/sram_array.spice benches/periphery.spice
+
+spice/sram_array.spice: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py $@
+
+benches/periphery.spice: scripts/gen_periphery.py
+	$(PYTHON) scripts/gen_periphery.py $@
+
+# one bench at one corner, while designing
+retention: all
+	signoff sim $(CONFIG) retention --corner $(CORNER)
+
+canary: all
+	signoff sim $(CONFIG) canary --corner $(CORNER)
+
+ldo: all
+	signoff sim $(CONFIG) ldo_loop --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

@@ -1,0 +1,44 @@
+* canary_one: weakened bit cell that holds 1 on its left node
+.subckt canary_one VRAIL VCTRL RST RSTB HOLD VLOAD Q QB VSS
+
+* header, own n-well at VRAIL
+XMH VVDD VCTRL VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* short channel so VCTRL near 0 V reaches the lowest rail, w=2 against mismatch
+
+* bit cell, sizes as in the array
+XMAL BLH RST Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* array access device, also the high-side writer in RESET
+XMAR VSS RST QB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* array access device, writes 0 in RESET
+XMNL Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+* array pull-down
+XMNR QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
+* array pull-down
+XMPL Q QB VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* array pull-up
+XMPR QB Q VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* array pull-up
+
+* reset
+XMBY VRAIL RST VVDD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size, restores VVDD in nanoseconds
+XMBH VRAIL RST BLH VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size, takes the outer terminal to VRAIL
+XMBL BLH RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size, outer terminal at 0 V in HOLD
+XMRP Q RSTB VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size to keep Q light, in the header well
+
+* stress load
+XMLD Q VLOAD NLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* l=1 for matching, small drain on Q
+XMLE QB VLOAD NLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* same load on the low node, holds it at 0 V after a collapse
+XMLS NLD HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size switch, on only in HOLD
+
+* wiring
+CQ Q VSS 0.3f
+CQB QB VSS 0.3f
+CVVDD VVDD VSS 0.2f
+.ends canary_one

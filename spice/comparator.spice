@@ -1,0 +1,53 @@
+* comparator: flags a canary whose high node is not clearly above its low node
+.subckt comparator INH INL VBN CALEN CALENB FAIL VDD VSS
+
+* bias
+XMB PB VBN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of the bias diode, 0.2 uA
+XME NB CALEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size enable
+XMPD PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l=1 for mirror accuracy
+XMPO PB CALEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size, turns the mirrors off while disabled
+
+* input pair, own n-well at the tail
+XMPT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1:1, 0.2 uA tail
+XMP1 O1 INH TAIL TAIL sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* small gate so the canary node stays light
+XMP2 O2 INL TAIL TAIL sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* small gate so the canary node stays light
+
+* load mirror with the built-in offset
+XMN3 O1 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long channel for matching
+XMN4A O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* two units against one set the offset toward fail
+XMN4B O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* second unit
+XMNK O2 CALENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size, holds the second stage off while disabled
+
+* second stage, parked at fail while disabled
+XMN5 O3 O2 VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.37 as=0.37 pd=3.1 ps=3.1
+* same current density as the load diode, so no systematic offset
+XMP6 O3 PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 1:1, 0.2 uA
+XMPK O3 CALEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size park
+
+* output buffer
+XMP7 O4 O3 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size
+XMN7 O4 O3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size
+XMP8 FAIL O4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* drives the output wire
+XMN8 FAIL O4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size
+
+* wiring
+CO3 O3 VSS 0.5f
+CFAIL FAIL VSS 2f
+.ends comparator

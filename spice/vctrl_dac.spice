@@ -1,0 +1,107 @@
+* vctrl_dac: 4-bit res_high_po string with a transmission-gate tree, taps 0 to 0.27 V
+.subckt vctrl_dac VREF T0 T1 T2 T3 T0B T1B T2B T3B EN ENB VCTRL VDD VSS
+
+* string switch
+XMSW TOP ENB VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Vsg of 1.2 V when on, the string takes 0.5 uA
+
+* upper resistor, 6 x 310 kOhm
+XRU0 TOP U1 VSS sky130_fd_pr__res_high_po_0p35 l=310
+* 1.86 MOhm drops VREF to the top tap at 0.27 V
+XRU1 U1 U2 VSS sky130_fd_pr__res_high_po_0p35 l=310
+XRU2 U2 U3 VSS sky130_fd_pr__res_high_po_0p35 l=310
+XRU3 U3 U4 VSS sky130_fd_pr__res_high_po_0p35 l=310
+XRU4 U4 U5 VSS sky130_fd_pr__res_high_po_0p35 l=310
+XRU5 U5 P15 VSS sky130_fd_pr__res_high_po_0p35 l=310
+
+* taps, 18 mV each
+XRS15 P15 P14 VSS sky130_fd_pr__res_high_po_0p35 l=36
+* 36 kOhm at 0.5 uA gives the 18 mV step
+XRS14 P14 P13 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS13 P13 P12 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS12 P12 P11 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS11 P11 P10 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS10 P10 P9 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS9 P9 P8 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS8 P8 P7 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS7 P7 P6 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS6 P6 P5 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS5 P5 P4 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS4 P4 P3 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS3 P3 P2 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS2 P2 P1 VSS sky130_fd_pr__res_high_po_0p35 l=36
+XRS1 P1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=36
+
+* tree, one level a bit
+XN0_0A VSS T0B L1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_0A VSS T0 L1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size, the NMOS passes every tap below 0.3 V
+XN0_0B P1 T0 L1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_0B P1 T0B L1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_1A P2 T0B L1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_1A P2 T0 L1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_1B P3 T0 L1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_1B P3 T0B L1_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_2A P4 T0B L1_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_2A P4 T0 L1_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_2B P5 T0 L1_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_2B P5 T0B L1_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_3A P6 T0B L1_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_3A P6 T0 L1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_3B P7 T0 L1_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_3B P7 T0B L1_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_4A P8 T0B L1_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_4A P8 T0 L1_4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_4B P9 T0 L1_4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_4B P9 T0B L1_4 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_5A P10 T0B L1_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_5A P10 T0 L1_5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_5B P11 T0 L1_5 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_5B P11 T0B L1_5 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_6A P12 T0B L1_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_6A P12 T0 L1_6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_6B P13 T0 L1_6 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_6B P13 T0B L1_6 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_7A P14 T0B L1_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_7A P14 T0 L1_7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN0_7B P15 T0 L1_7 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP0_7B P15 T0B L1_7 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1_0A L1_0 T1B L2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1_0A L1_0 T1 L2_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1_0B L1_1 T1 L2_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1_0B L1_1 T1B L2_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1_1A L1_2 T1B L2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1_1A L1_2 T1 L2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1_1B L1_3 T1 L2_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1_1B L1_3 T1B L2_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1_2A L1_4 T1B L2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1_2A L1_4 T1 L2_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1_2B L1_5 T1 L2_2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1_2B L1_5 T1B L2_2 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1_3A L1_6 T1B L2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1_3A L1_6 T1 L2_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN1_3B L1_7 T1 L2_3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP1_3B L1_7 T1B L2_3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2_0A L2_0 T2B L3_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2_0A L2_0 T2 L3_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2_0B L2_1 T2 L3_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2_0B L2_1 T2B L3_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2_1A L2_2 T2B L3_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2_1A L2_2 T2 L3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN2_1B L2_3 T2 L3_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP2_1B L2_3 T2B L3_1 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN3_0A L3_0 T3B ROOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP3_0A L3_0 T3 ROOT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XN3_0B L3_1 T3 ROOT VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XP3_0B L3_1 T3B ROOT VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* output gate and park at VDD
+XNOUT ROOT EN VCTRL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPOUT ROOT ENB VCTRL VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size, opens the tree from VCTRL when parked
+XMPK VCTRL EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* min size, VCTRL to VDD turns every header off
+
+* wiring
+CV VCTRL VSS 20f
+.ends vctrl_dac
