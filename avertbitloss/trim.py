@@ -1,38 +1,34 @@
-"""Trim code of the canary set, from its failure-voltage table and the array's worst cell."""
-
-import math
-from dataclasses import dataclass
+"""Trim code of the canary set at test, from its flags at the target rail."""
 
 CODES = 16
 MARGIN_V = 0.060
 
 
 class TrimError(Exception):
-    """A canary table that cannot give a trim code."""
+    """Canary flags that cannot give a trim code."""
 
 
-@dataclass
-class Trim:
-    code: int
-    margin: float
-    reached: bool
+def target_rail(vret_max, margin=MARGIN_V):
+    """Rail at which the trimmed canary set must already fail."""
+    if not isinstance(vret_max, (int, float)) or not 0 < vret_max < 1.8:
+        raise TrimError(f"worst-cell retention voltage {vret_max!r} is not a supply voltage")
+    return vret_max + margin
 
 
-def choose_trim(failure, vret_max, margin=MARGIN_V):
-    """Lowest code whose canary failure voltage lies at least `margin` above the worst cell.
+def choose_trim(fails):
+    """Lowest code at which the canary set fails at the target rail.
 
-    A table entry below zero means that the canaries did not fail within the sweep.
-    When no code reaches the margin, the highest code is returned with reached False.
+    A code that fails there has its failure voltage at or above the target, so the
+    canaries give way at least `MARGIN_V` above the array's worst cell. Returns the
+    code and whether the target was reached; when no code fails, the highest code
+    is the nearest and is returned with False.
     """
-    if len(failure) != CODES:
-        raise TrimError(f"the canary table has {len(failure)} codes, not {CODES}")
-    for level in list(failure) + [vret_max]:
-        if not isinstance(level, (int, float)) or math.isnan(level) or math.isinf(level):
-            raise TrimError(f"not a voltage: {level!r}")
-    if vret_max <= 0:
-        raise TrimError(f"worst-cell retention voltage {vret_max} V is not positive")
-
-    for code, level in enumerate(failure):
-        if level >= vret_max + margin:
-            return Trim(code, level - vret_max, True)
-    return Trim(CODES - 1, failure[-1] - vret_max, False)
+    if len(fails) != CODES:
+        raise TrimError(f"{len(fails)} canary flags, not {CODES}")
+    for code, failed in enumerate(fails):
+        if not isinstance(failed, bool):
+            raise TrimError(f"flag of code {code} is {failed!r}, not a boolean")
+    for code, failed in enumerate(fails):
+        if failed:
+            return code, True
+    return CODES - 1, False

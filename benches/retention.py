@@ -12,22 +12,27 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from avertbitloss import butterfly  # noqa: E402
-from avertbitloss.trim import choose_trim  # noqa: E402
+from avertbitloss.trim import choose_trim, target_rail  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
+CELLS = [(r, c) for r in range(ROWS) for c in range(COLUMNS)]
 EDGE = 1e-9
 PERIOD = 1e-6
 
-# butterfly grid
-SUPPLY_LOW = 0.10
-SUPPLY_HIGH = 0.56
-SUPPLY_STEP = 0.010
-SWEEP_POINTS = 20
+# butterfly grids: a coarse pass down from the top finds the worst cell, a fine pass measures it
+COARSE_TOP = 0.64
+COARSE_BOTTOM = 0.10
+COARSE_STEP = 0.06
+COARSE_POINTS = 8
+FINE_STEP = 0.010
+FINE_POINTS = 12
 
-# bench resistors: open in the transient, stiff while forcing
+# Bench resistors are open in the transient. The storage nodes are forced through 1 kOhm,
+# because a stiffer force leaves Newton chasing attoamperes through it under abstol.
 OPEN = "1e18"
-STIFF = "1"
+STIFF = "10"
+NODE_FORCE = "1000"
 
 # timeline, seconds
 T_RESET_END = 2e-6
@@ -44,6 +49,15 @@ STANDBY_WINDOW = (125e-6, 135e-6)
 HELD_WINDOW = (89e-6, 99e-6)
 
 READ_THRESHOLD = 0.1
+
+# Levels above the listed cells, read once so that the run sees one text
+PARENTS = ("spice/sram_array.spice", "spice/canary_set.spice", "spice/avertbitloss.spice",
+           "spice/interface.spice", "benches/periphery.spice")
+
+CANARY_FORCE = ["rfcal", "rfcalb", "rfhold", "rfholdb", "rfrst", "rfrstb", "rfrail"]
+ARRAY_FORCE = ["rfarray", "rfactg", "rfhen", "rfhenb"]
+Q_FORCE = [f"rq{r}_{c}" for r, c in CELLS]
+QB_FORCE = [f"rqb{r}_{c}" for r, c in CELLS]
 
 
 class BenchError(Exception):
@@ -115,43 +129,36 @@ class Periphery:
             self.waves[f"dblb{column}"].set(start + 65e-9, 0)
         return start + 80e-9
 
-    def write_pattern(self, start, inverse):
+    def pattern(self, start, inverse, tag=None):
         for row in range(ROWS):
-            start = self.write_row(start, row, [checkerboard(row, c, inverse) for c in range(COLUMNS)])
-        return start
-
-    def read_pattern(self, start, tag, inverse):
-        for row in range(ROWS):
-            start = self.read_row(start, row, tag, [checkerboard(row, c, inverse) for c in range(COLUMNS)])
+            bits = [checkerboard(row, c, inverse) for c in range(COLUMNS)]
+            start = self.read_row(start, row, tag, bits) if tag else self.write_row(start, row, bits)
         return start
 
 
-# Deck
+# Netlist
 
-def netlist(header, cells, temp, trim, vdd, vref):
-    """The circuit common to every deck of this bench; only .temp and the trim levels differ."""
-    header = re.sub(r"(?m)^\.temp .*$", f".temp {temp}", header)
+def netlist(header, cells, vdd, vref):
+    header = re.sub(r"(?m)^\.temp .*$", ".temp 27", header)
     cosim = ROOT / "build" / "cosim" / "controller_cosim.so"
     if not cosim.is_file():
         raise BenchError(f"{cosim} is missing; run make cosim")
 
     periphery = Periphery()
-    periphery.write_pattern(T_WRITE_A, inverse=False)
-    periphery.read_pattern(T_READ_A, "a", inverse=False)
-    periphery.write_pattern(T_WRITE_B, inverse=True)
-    periphery.read_pattern(T_READ_B, "b", inverse=True)
-
-    lines = [header, cells]
-    for part in ("spice/sram_array.spice", "spice/canary_set.spice", "spice/avertbitloss.spice",
-                 "spice/interface.spice", "benches/periphery.spice"):
-        lines.append(f".include {ROOT / part}")
-    lines.append(f'.model controller_cosim d_cosim simulation="{cosim}"')
-    lines.append(f".option gmin=1e-18 abstol=1e-17")
+    periphery.pattern(T_WRITE_A, inverse=False)
+    periphery.pattern(T_READ_A, inverse=False, tag="a")
+    periphery.pattern(T_WRITE_B, inverse=True)
+    periphery.pattern(T_READ_B, inverse=True, tag="b")
 
     word = lambda prefix, count: " ".join(f"{prefix}{i}" for i in range(count))
+    bit = lambda node, k: f"(floor(v({node})/{2 ** k}) - 2*floor(v({node})/{2 ** (k + 1)}))"
+    lines = ["retention bench", header, cells]
+    lines += [(ROOT / part).read_text() for part in PARENTS]
     lines += [
+        f'.model controller_cosim d_cosim simulation="{cosim}"',
+        ".option gmin=1e-18 abstol=1e-17 klu",
         "",
-        "* array first, then the IP, so the trim deck and this one draw alike",
+        "* array and IP",
         f"xarr {word('wl', ROWS)} {word('bl', COLUMNS)} {word('blb', COLUMNS)} varray 0 sram_array",
         "xip vdd 0 vref varray clk rst_n sleep recal trim0 trim1 trim2 trim3",
         "+ ready error code0 code1 code2 code3 code4 code5 array_ok avertbitloss",
@@ -176,11 +183,15 @@ def netlist(header, cells, temp, trim, vdd, vref):
         "Rsleep sleep_source sleep 100",
         "Vrecal recal_source 0 0",
         "Rrecal recal_source recal 100",
+        "",
+        "* trim pins, static in the sequence; the canary test steps them with the phase",
+        "Vtrimset trim_set 0 -1",
+        "Vphase phase 0 0",
+        "Btrimcode trim_code 0 V = v(trim_set) < 0 ? floor(v(phase)/3 + 1e-6) : v(trim_set)",
     ]
-    for bit in range(4):
-        level = vdd if (trim >> bit) & 1 else 0
-        lines.append(f"Vtrim{bit} trim{bit}_source 0 {level}")
-        lines.append(f"Rtrim{bit} trim{bit}_source trim{bit} 1k")
+    for k in range(4):
+        lines.append(f"Btrim{k} trim{k}_source 0 V = {vdd} * {bit('trim_code', k)}")
+        lines.append(f"Rtrim{k} trim{k}_source trim{k} 1k")
     lines.append("")
     lines.append("* outputs see a pin load")
     for name in ["ready", "error", "array_ok"] + [f"code{i}" for i in range(6)]:
@@ -191,13 +202,17 @@ def netlist(header, cells, temp, trim, vdd, vref):
         lines.append(f"V{name} {name}_source 0 pwl({wave.pwl(vdd)})")
         lines.append(f"R{name} {name}_source {name} 100")
 
+    # Each canary test code takes three phase points: RESET at the rail, then HOLD twice.
+    step = "(v(phase) - 3*floor(v(phase)/3 + 1e-6))"
     lines += [
         "",
-        "* forcing for the butterflies and the canary table, open in the transient",
+        "* forcing for the butterflies and the canary test, open in the transient",
         f"Vfhigh force_high 0 {vdd}",
         "Vflow force_low 0 0",
         "Vfarray force_array 0 1.8",
         "Vfrail force_rail 0 0.9",
+        f"Bfrst force_rst 0 V = {step} < 0.5 ? {vdd} : 0",
+        f"Bfrstb force_rstb 0 V = {step} < 0.5 ? 0 : {vdd}",
         f"Rfarray force_array varray {OPEN}",
         f"Rfactg force_high xip.actg {OPEN}",
         f"Rfhen force_low xip.hen {OPEN}",
@@ -205,178 +220,215 @@ def netlist(header, cells, temp, trim, vdd, vref):
         f"Rfrail force_rail xip.vrail {OPEN}",
         f"Rfcal force_high xip.cal {OPEN}",
         f"Rfcalb force_low xip.calb {OPEN}",
-        f"Rfhold force_high xip.hold {OPEN}",
-        f"Rfholdb force_low xip.holdb {OPEN}",
-        f"Rfrst force_low xip.rst {OPEN}",
-        f"Rfrstb force_high xip.rstb {OPEN}",
+        f"Rfhold force_rstb xip.hold {OPEN}",
+        f"Rfholdb force_rst xip.holdb {OPEN}",
+        f"Rfrst force_rst xip.rst {OPEN}",
+        f"Rfrstb force_rstb xip.rstb {OPEN}",
         "Vfq force_q 0 0",
-        "Vfqb force_qb 0 0",
     ]
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            lines.append(f"Rq{row}_{column} force_q xarr.xr{row}c{column}.q {OPEN}")
-            lines.append(f"Rqb{row}_{column} force_qb xarr.xr{row}c{column}.qb {OPEN}")
+    for r, c in CELLS:
+        lines.append(f"Rq{r}_{c} force_q xarr.xr{r}c{c}.q {OPEN}")
+        lines.append(f"Rqb{r}_{c} force_q xarr.xr{r}c{c}.qb {OPEN}")
 
     lines.append("")
-    lines.append("* written state and reset canaries")
-    for row in range(ROWS):
-        for column in range(COLUMNS):
-            bit = checkerboard(row, column)
-            lines.append(f".ic v(xarr.xr{row}c{column}.q)={bit * vdd} v(xarr.xr{row}c{column}.qb)={(1 - bit) * vdd}")
+    lines.append("* written state")
+    for r, c in CELLS:
+        level = checkerboard(r, c)
+        lines.append(f".ic v(xarr.xr{r}c{c}.q)={level * vdd} v(xarr.xr{r}c{c}.qb)={(1 - level) * vdd}")
     for index in range(6):
         high, low = ("q", "qb") if index < 3 else ("qb", "q")
-        lines.append(f".nodeset v(xip.xcan.{high}{index})=0.95 v(xip.xcan.{low}{index})=0")
-    return "\n".join(lines), periphery
+        lines.append(f".nodeset v(xip.xcan.{high}{index})=0.9 v(xip.xcan.{low}{index})=0")
+    lines.append(".end")
+    return "\n".join(lines) + "\n", periphery
+
+
+# ngspice session
+
+class Spice:
+    """One ngspice process in pipe mode, so that every step of the run sees the same mismatch draw."""
+
+    ALLOWED_FAILURES = ()
+
+    def __init__(self, deck, log):
+        # same front-end settings as signoff's own decks
+        (deck.parent / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+        self.log = open(log, "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=deck.parent, text=True, bufsize=1,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
+        self.count = 0
+        self.seconds = 0.0
+        self.command("set wr_singlescale\nset wr_vecnames")
+
+    def command(self, text):
+        self.count += 1
+        marker = f"@@done{self.count}"
+        tick = time.time()
+        self.process.stdin.write(text + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        output = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise BenchError(f"ngspice ended during: {text.splitlines()[0]}")
+            self.log.write(line)
+            line = line.rstrip("\n").replace("\r", "")
+            if line.strip() == marker:
+                break
+            output.append(line)
+        self.log.flush()
+        self.seconds += time.time() - tick
+        for line in output:
+            lowered = line.lower()
+            if re.match(r"^\s*error", lowered) or "failed!" in lowered or "singular matrix" in lowered \
+                    or "timestep too small" in lowered or "no convergence" in lowered:
+                raise BenchError(f"ngspice: {line.strip()}")
+        return output
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.wait()
+        finally:
+            self.log.close()
 
 
 def alter_all(names, value):
-    return [f"alter {name} {value}" for name in names]
+    return "\n".join(f"alter {name} {value}" for name in names)
 
 
-CANARY_FORCE = ["rfcal", "rfcalb", "rfhold", "rfholdb", "rfrst", "rfrstb", "rfrail"]
-ARRAY_FORCE = ["rfarray", "rfactg", "rfhen", "rfhenb"]
-Q_FORCE = [f"rq{r}_{c}" for r in range(ROWS) for c in range(COLUMNS)]
-QB_FORCE = [f"rqb{r}_{c}" for r in range(ROWS) for c in range(COLUMNS)]
+def printed(output, name):
+    pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)")
+    for line in output:
+        match = pattern.match(line)
+        if match:
+            return float(match.group(1))
+    raise BenchError(f"ngspice printed no {name}")
 
 
-def butterfly_control(folder):
-    """DC sweeps of every cell's Q and then QB at each array supply, written for avertbitloss.butterfly."""
-    lines = alter_all(ARRAY_FORCE, STIFF)
-    supplies = []
-    supply = SUPPLY_LOW
-    while supply <= SUPPLY_HIGH + 1e-9:
-        supplies.append(round(supply, 3))
-        supply += SUPPLY_STEP
-    q_nodes = " ".join(f"v(xarr.xr{r}c{c}.q)" for r in range(ROWS) for c in range(COLUMNS))
-    qb_nodes = " ".join(f"v(xarr.xr{r}c{c}.qb)" for r in range(ROWS) for c in range(COLUMNS))
-    for side, forced, read in (("q", Q_FORCE, qb_nodes), ("qb", QB_FORCE, q_nodes)):
-        lines += alter_all(forced, STIFF)
-        source = "vfq" if side == "q" else "vfqb"
-        for supply in supplies:
-            millivolts = int(round(supply * 1000))
-            lines.append(f"alter vfarray dc = {supply}")
-            lines.append(f"dc {source} 0 {supply} {supply / SWEEP_POINTS:.6g}")
-            lines.append(f"wrdata {folder}/{side}_{millivolts:04d}.dat {read}")
-            lines.append("destroy all")
-        lines += alter_all(forced, OPEN)
-    lines += alter_all(ARRAY_FORCE, OPEN)
-    return lines
+# Butterflies
+
+def butterfly_supply(spice, folder, supply, points):
+    """Every cell's Q and then QB forced from 0 to the supply, written for avertbitloss.butterfly."""
+    folder.mkdir(parents=True, exist_ok=True)
+    spice.command(alter_all(ARRAY_FORCE, STIFF) + f"\nalter vfarray dc = {supply:.4f}")
+    millivolts = int(round(supply * 1000))
+    for side, forced, read in (("q", Q_FORCE, "qb"), ("qb", QB_FORCE, "q")):
+        columns = " ".join(f"v(xarr.xr{r}c{c}.{read})" for r, c in CELLS)
+        spice.command(alter_all(forced, NODE_FORCE))
+        spice.command(f"dc vfq 0 {supply + 1e-6:.6f} {supply / points:.6g}\n"
+                      f"wrdata {folder}/{side}_{millivolts:04d}.dat {columns}\ndestroy all")
+        spice.command(alter_all(forced, OPEN))
+    spice.command(alter_all(ARRAY_FORCE, OPEN))
 
 
-def canary_table_control(vdd):
-    """Failure voltage of the canary set at each trim code, as the canary bench measures it."""
-    lines = alter_all(CANARY_FORCE, STIFF)
-    lines.append(f"let half = {vdd / 2}")
-    lines.append("set top = 0.95")
-    for code in range(16):
-        for bit in range(4):
-            lines.append(f"alter vtrim{bit} dc = {vdd if (code >> bit) & 1 else 0}")
-        lines.append("dc vfrail $top 0.05 -0.005")
-        lines.append("let flags = v(xip.fail0) + v(xip.fail1) + v(xip.fail2) + v(xip.fail3) + v(xip.fail4) + v(xip.fail5)")
-        lines.append("let vf = -1")
-        lines.append("meas dc vf when flags = half rise = 1")
-        lines.append(f'echo "table_code{code} = $&vf"')
-        # each sweep starts 150 mV above the last failure, so a fall between codes still shows
-        lines.append("let next_top = vf + 0.15")
-        lines.append("if next_top > 0.95")
-        lines.append("let next_top = 0.95")
-        lines.append("end")
-        lines.append("if next_top < 0.3")
-        lines.append("let next_top = 0.95")
-        lines.append("end")
-        lines.append('set top = "$&next_top"')
-        lines.append("destroy all")
-    lines += alter_all(CANARY_FORCE, OPEN)
-    return lines
+def closed_at(folder, supply):
+    """True when some cell's smaller lobe is closed at this supply of the folder."""
+    for curves in butterfly.read_butterflies(folder).values():
+        for curve in curves:
+            if abs(curve.supply - supply) < 1e-6 and min(butterfly.lobe_sizes(curve)) <= 0:
+                return True
+    return False
 
 
-def leakage_control(held):
-    lines = alter_all(ARRAY_FORCE, STIFF)
-    for name, level in (("held", held), ("full", 1.8)):
-        lines.append(f"alter vfarray dc = {level}")
-        lines.append("op")
-        lines.append(f"let leak = -i(vfarray)")
-        lines.append(f'echo "leak_{name} = $&leak"')
-        lines.append("destroy all")
-    return lines
+def worst_cell(spice, folder):
+    coarse = folder / "coarse"
+    supply = COARSE_TOP
+    butterfly_supply(spice, coarse, supply, COARSE_POINTS)
+    while True:
+        supply = round(supply - COARSE_STEP, 3)
+        if supply < COARSE_BOTTOM:
+            raise BenchError(f"every cell holds at {supply + COARSE_STEP:.2f} V; the butterflies must go lower")
+        butterfly_supply(spice, coarse, supply, COARSE_POINTS)
+        if closed_at(coarse, supply):
+            break
+    if supply + COARSE_STEP > COARSE_TOP - 1e-6 and closed_at(coarse, COARSE_TOP):
+        raise BenchError(f"a cell is lost at {COARSE_TOP} V already")
+
+    fine = folder / "fine"
+    steps = int(round(COARSE_STEP / FINE_STEP))
+    for index in range(steps + 1):
+        butterfly_supply(spice, fine, round(supply + index * FINE_STEP, 3), FINE_POINTS)
+    worst = butterfly.worst_cell(butterfly.measure(fine))
+    if worst.below_range:
+        raise BenchError("the worst cell holds below the fine window")
+    return worst
 
 
-def transient_control(periphery, vdd):
-    saves = ["v(varray)", "v(ready)", "v(error)", "v(sleep)", "v(xip.vrail)", "i(vdd)", "i(vref)"]
+# Canary test at the target rail
+
+def canary_flags(spice, target, vdd):
+    spice.command(alter_all(CANARY_FORCE, STIFF) + f"\nalter vfrail dc = {target:.4f}")
+    flags = " ".join(f"v(xip.fail{k})" for k in range(6))
+    output = spice.command(f"dc vphase 0 47 1\nlet flagsum = {flags.replace(' ', ' + ')}\n"
+                           + "\n".join(f"print flagsum[{3 * code + 2}]" for code in range(16))
+                           + "\ndestroy all")
+    values = [float(line.split("=")[1]) for line in output if line.strip().startswith("flagsum[")]
+    if len(values) != 16:
+        raise BenchError(f"canary test printed {len(values)} codes of 16")
+    spice.command(alter_all(CANARY_FORCE, OPEN))
+    return [value > vdd / 2 for value in values]
+
+
+# Sequence
+
+def sequence(spice, periphery, vdd, temp, trim):
+    saves = ["v(varray)", "v(ready)", "v(error)", "v(xip.vrail)", "i(vdd)", "i(vref)"]
     saves += [f"v(code{i})" for i in range(6)]
     saves += [f"v(bl{c})" for c in range(COLUMNS)] + [f"v(blb{c})" for c in range(COLUMNS)]
-    lines = ["save " + " ".join(saves), f"tran 20n {T_END} 0 100n uic"]
-    for column in range(COLUMNS):
-        lines.append(f"let diff{column} = v(bl{column}) - v(blb{column})")
-    for tag, row, column, bit, when in periphery.strobes:
-        lines.append(f"meas tran rd_{tag}_{row}_{column} find diff{column} at={when:.10g}")
-        lines.append(f'echo "read {tag} {row} {column} {bit} $&rd_{tag}_{row}_{column}"')
+    spice.command(f"option temp={temp}\nalter vtrimset dc = {trim}")
+    spice.command("save " + " ".join(saves) + f"\ntran 20n {T_END} 0 100n uic")
+
     half = vdd / 2
-    lines += [
+    commands = [f"let diff{c} = v(bl{c}) - v(blb{c})" for c in range(COLUMNS)]
+    for tag, row, column, bit, when in periphery.strobes:
+        commands.append(f"meas tran rd_{tag}_{row}_{column} find diff{column} at={when:.10g}")
+    commands += [
         f"meas tran t_ready1 when v(ready)={half} rise=1",
         f"meas tran t_ready2 when v(ready)={half} rise=2",
         f"meas tran held avg v(varray) from={HELD_WINDOW[0]} to={HELD_WINDOW[1]}",
         "let supply = -(i(vdd) + i(vref))",
         f"meas tran standby avg supply from={STANDBY_WINDOW[0]} to={STANDBY_WINDOW[1]}",
-        'echo "t_ready1 = $&t_ready1"',
-        'echo "t_ready2 = $&t_ready2"',
-        'echo "held = $&held"',
-        'echo "standby = $&standby"',
+        f"meas tran error_level find v(error) at={T_END - 0.1e-6}",
     ]
+    commands += [f"meas tran code_bit{k} find v(code{k}) at={T_END - 0.1e-6}" for k in range(6)]
+    output = spice.command("\n".join(commands))
+
+    errors = 0
+    for tag, row, column, bit, when in periphery.strobes:
+        level = printed(output, f"rd_{tag}_{row}_{column}")
+        if (bit == 1 and level < READ_THRESHOLD) or (bit == 0 and level > -READ_THRESHOLD):
+            errors += 1
+    figures = {name: printed(output, name) for name in
+               ("t_ready1", "t_ready2", "held", "standby", "error_level")}
+    figures["errors"] = errors
+    figures["code"] = sum(1 << k for k in range(6) if printed(output, f"code_bit{k}") > half)
+
     # lowest VARRAY in the 5 us after each switch-over
-    for name, start in (("sleep1", "t_ready1"), ("sleep2", "t_ready2")):
-        lines.append(f"let from_{name} = {start} - 2e-6")
-        lines.append(f"let to_{name} = {start} + 5e-6")
-        lines.append(f"meas tran vmin_{name} min v(varray) from=$&from_{name} to=$&to_{name}")
-        lines.append(f'echo "vmin_{name} = $&vmin_{name}"')
-    for name, start in (("wake1", T_WAKE_A), ("wake2", T_WAKE_B)):
-        lines.append(f"meas tran vmin_{name} min v(varray) from={start} to={start + 5e-6}")
-        lines.append(f'echo "vmin_{name} = $&vmin_{name}"')
-    for index in range(6):
-        lines.append(f"meas tran code_bit{index} find v(code{index}) at={T_END - 0.1e-6}")
-        lines.append(f'echo "code_bit{index} = $&code_bit{index}"')
-    lines.append(f"meas tran error_level find v(error) at={T_END - 0.1e-6}")
-    lines.append('echo "error_level = $&error_level"')
-    return lines
+    windows = {"sleep1": figures["t_ready1"] - 2e-6, "sleep2": figures["t_ready2"] - 2e-6,
+               "wake1": T_WAKE_A, "wake2": T_WAKE_B}
+    output = spice.command("\n".join(
+        f"meas tran vmin_{name} min v(varray) from={start:.10g} to={start + 5e-6:.10g}"
+        for name, start in windows.items()))
+    for name in windows:
+        figures[f"vmin_{name}"] = printed(output, f"vmin_{name}")
+    spice.command("destroy all")
+    return figures
 
 
-def deck(title, body, control):
-    return "\n".join([title, body, ".control", "set num_threads=1", "set wr_singlescale",
-                      "set wr_vecnames", *control, ".endc", ".end", ""])
-
-
-def run(path, log):
-    # same front-end settings as signoff's own decks, so the draws and models match
-    (path.parent / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT,
-                                cwd=path.parent)
-    text = Path(log).read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}); see {log}")
-    for line in text.splitlines():
-        # a canary code that never fails within its sweep is expected, and reads as -1
-        if "failed!" in line and "meas dc vf " in line:
-            continue
-        if re.match(r"^\s*Error", line) or "failed!" in line or "singular matrix" in line.lower():
-            raise BenchError(f"{path.name}: {line.strip()}")
-    return text
-
-
-def values(text, pattern):
-    found = {}
-    for match in re.finditer(pattern, text, re.MULTILINE):
-        found[match.group(1)] = float(match.group(2))
-    return found
-
-
-def measure_butterflies(folder):
-    retentions = butterfly.measure(folder)
-    worst = butterfly.worst_cell(retentions)
-    if worst.below_range:
-        raise BenchError(f"every cell holds at {SUPPLY_LOW} V; the butterfly sweep must start lower")
-    return worst
+def leakage(spice, held):
+    """Array supply current at the held rail and at 1.8 V, each cell's low node held at 0 V."""
+    low_nodes = [f"rq{r}_{c}" if checkerboard(r, c) == 0 else f"rqb{r}_{c}" for r, c in CELLS]
+    spice.command(alter_all(ARRAY_FORCE, STIFF) + "\n" + alter_all(low_nodes, NODE_FORCE)
+                  + "\nalter vfq dc = 0")
+    currents = {}
+    for name, level in (("held", held), ("full", 1.8)):
+        output = spice.command(f"alter vfarray dc = {level:.4f}\nop\nlet leak = -i(vfarray)\nprint leak\ndestroy all")
+        currents[name] = printed(output, "leak")
+    spice.command(alter_all(ARRAY_FORCE, OPEN) + "\n" + alter_all(low_nodes, OPEN))
+    return currents
 
 
 def main():
@@ -386,87 +438,45 @@ def main():
     vdd = float(env("SIGNOFF_VDD"))
     temp = float(env("SIGNOFF_TEMP"))
     vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
-    wall = 0.0
 
-    # trim at 27 C on this die
-    trim_folder = work / "butterfly_27"
-    trim_folder.mkdir(exist_ok=True)
-    body, periphery = netlist(header, cells, 27, 0, vdd, vref)
-    path = work / "trim.sp"
-    path.write_text(deck("retention bench, trim at 27 C", body,
-                         butterfly_control(trim_folder) + canary_table_control(vdd)))
-    tick = time.time()
-    text = run(path, work / "trim.log")
-    wall += time.time() - tick
-    worst_27 = measure_butterflies(trim_folder)
-    table = values(text, r"^table_code(\d+) = (\S+)")
-    if len(table) != 16:
-        raise BenchError(f"canary table has {len(table)} codes of 16")
-    failure = [table[str(code)] for code in range(16)]
-    trim = choose_trim(failure, worst_27.vret)
-    print(f"vret_max_27_mv = {worst_27.vret * 1e3:.2f}")
-    for code, level in enumerate(failure):
-        print(f"canary_fail_code{code}_mv = {level * 1e3:.1f}")
-    print(f"trim = {trim.code}")
-    print(f"trim_margin_mv = {trim.margin * 1e3:.1f}")
+    text, periphery = netlist(header, cells, vdd, vref)
+    deck = work / "retention.sp"
+    deck.write_text(text)
+    spice = Spice(deck, work / "retention.log")
+    try:
+        # trim at 27 C on this die
+        worst_27 = worst_cell(spice, work / "butterfly_27")
+        target = target_rail(worst_27.vret)
+        fails = canary_flags(spice, target, vdd)
+        trim, reached = choose_trim(fails)
+        print(f"vret_max_27_mv = {worst_27.vret * 1e3:.2f}")
+        print(f"trim_target_mv = {target * 1e3:.1f}")
+        print(f"trim = {trim}")
+        print(f"trim_reached = {int(reached)}")
 
-    # calibrate, hold and read back at the corner
-    body, periphery = netlist(header, cells, temp, trim.code, vdd, vref)
-    path = work / "sequence.sp"
-    path.write_text(deck("retention bench, sequence", body, transient_control(periphery, vdd)))
-    tick = time.time()
-    text = run(path, work / "sequence.log")
-    wall += time.time() - tick
+        # calibrate, hold and read back at the corner
+        figures = sequence(spice, periphery, vdd, temp, trim)
 
-    reads = re.findall(r"^read (\w) (\d+) (\d+) (\d) (\S+)$", text, re.MULTILINE)
-    if len(reads) != 2 * ROWS * COLUMNS:
-        raise BenchError(f"{len(reads)} read strobes of {2 * ROWS * COLUMNS}")
-    errors = 0
-    for tag, row, column, bit, level in reads:
-        level = float(level)
-        if (bit == "1" and level < READ_THRESHOLD) or (bit == "0" and level > -READ_THRESHOLD):
-            errors += 1
-    figures = values(text, r"^(t_ready1|t_ready2|held|standby|vmin_\w+|code_bit\d|error_level) = (\S+)$")
-    for name in ("t_ready1", "t_ready2", "held", "standby", "error_level"):
-        if name not in figures:
-            raise BenchError(f"the sequence printed no {name}")
-    code = sum((1 << bit) for bit in range(6) if figures[f"code_bit{bit}"] > vdd / 2)
-    cal_cycles = int((figures["t_ready1"] - T_SLEEP_A) // PERIOD)
-    held = figures["held"]
+        # butterflies and leakage at the corner, same circuit
+        worst = worst_27 if abs(temp - 27) < 1e-6 else worst_cell(spice, work / "butterfly_corner")
+        leak = leakage(spice, figures["held"])
+    finally:
+        spice.close()
 
-    # butterflies and leakage at the corner, same circuit
-    corner_folder = work / "butterfly_corner"
-    corner_folder.mkdir(exist_ok=True)
-    control = leakage_control(held)
-    if abs(temp - 27) > 1e-6:
-        control = butterfly_control(corner_folder) + control
-    body, periphery = netlist(header, cells, temp, trim.code, vdd, vref)
-    path = work / "corner.sp"
-    path.write_text(deck("retention bench, butterflies at the corner", body, control))
-    tick = time.time()
-    text = run(path, work / "corner.log")
-    wall += time.time() - tick
-    worst = worst_27 if abs(temp - 27) <= 1e-6 else measure_butterflies(corner_folder)
-    leak = values(text, r"^leak_(held|full) = (\S+)$")
-    if set(leak) != {"held", "full"}:
-        raise BenchError("the corner deck printed no array leakage")
-
-    print(f"bit_errors = {errors}")
-    print(f"rail_margin_mv = {(held - worst.vret) * 1e3:.2f}")
-    print(f"cal_cycles = {cal_cycles}")
+    print(f"bit_errors = {figures['errors']}")
+    print(f"rail_margin_mv = {(figures['held'] - worst.vret) * 1e3:.2f}")
+    print(f"cal_cycles = {int((figures['t_ready1'] - T_SLEEP_A) // PERIOD)}")
     print(f"standby_ua = {figures['standby'] * 1e6:.4f}")
     print(f"leak_ratio = {leak['held'] / leak['full']:.4f}")
-    print(f"vrail_held_mv = {held * 1e3:.2f}")
+    print(f"vrail_held_mv = {figures['held'] * 1e3:.2f}")
     print(f"vret_max_mv = {worst.vret * 1e3:.2f}")
     print(f"worst_cell = {worst.cell}")
-    print(f"code = {code}")
+    print(f"code = {figures['code']}")
     print(f"error = {int(figures['error_level'] > vdd / 2)}")
     for name in ("sleep1", "sleep2", "wake1", "wake2"):
-        key = f"vmin_{name}"
-        if key in figures:
-            print(f"varray_min_{name}_mv = {figures[key] * 1e3:.2f}")
+        print(f"varray_min_{name}_mv = {figures[f'vmin_{name}'] * 1e3:.2f}")
     print(f"reuse_cycles = {int((figures['t_ready2'] - T_SLEEP_B) // PERIOD)}")
-    print(f"ngspice_wall_s = {wall:.0f}")
+    print(f"ngspice_wall_s = {spice.seconds:.0f}")
     return 0
 
 

@@ -105,3 +105,39 @@ VLOAD = 0.45 V it carries 5.3 nA at tt, 1.2 nA at ss_cold (decision about 7 us) 
 the hot corners, and the drift is still 70 to 110 mV. A load that tracks the header (a replica
 PMOS at a fixed Vsg) would keep the canary flat with temperature and leave only the array's own
 drift of plus or minus 35 mV. It is not mapped yet.
+
+Second attempt: a load that tracks the header
+---------------------------------------------
+
+The second attempt replaced the constant load by the current of four replica pull-ups (0.42/0.15
+pfet) held at a fixed Vsg of about 0.19 V below VDD by a copy of the bias current through 920 kOhm
+of res_high_po, mirrored into each storage node. The header was built from 0.42/0.15 fingers so
+that it shifts over the corners as the pull-up does. The figures come from exploration decks of
+one canary_one (schematic, nominal devices, VCTRL from a bench source) and from the canary bench at
+tt and ss_cold on a work copy. The repository keeps the first cut.
+
+=========  ===================  =========================================  ===========
+corner     load 27 C to corner  drift of failure voltage, 27 C to corner   decision
+           (nA)                 at VCTRL 0 / 0.135 / 0.27 V (mV)           (us)
+=========  ===================  =========================================  ===========
+tt         1.93                                                            5.7
+ss_cold    0.21 to 0.03         -18 / -5 / -5                              1.2
+ff_hot     12.7 to 74           +17 / +12 / +5                             1.2
+sf_hot     0.09 to 1.44         +30 / +12 / +7                             6.5
+fs_hot     17.6 to 96           +17 / +10 / +3                             1.9
+=========  ===================  =========================================  ===========
+
+Against the nominal array cell's own drift (-25, +35, -5 and +25 mV) the canary now drifts by
++7 to +20, -18 to -30, +12 to +35 and -8 to -22 mV, which is inside the 35 mV that the plan
+allows. The attempt still fails in three ways, so it was not adopted:
+
+- At tt code 0 fails at 0.35 to 0.36 V, where the goal is about 0.245 V (60 mV above the nominal
+  cell). The low codes are limited by the pull-up, and a load small enough to fail at 0.245 V
+  (about 0.3 nA) decides in 12 to 15 us. This is the bound of the plan's canary section in
+  numbers.
+- The decision time at sf_hot is 6.5 us, above the 6 us rule.
+- With a 2-finger header the canary bench shows no reset recovery at tt and ss_cold, for a cause
+  not yet found. The 5-finger header recovers at tt, but its smallest step there is 2.29 mV.
+
+A third attempt has to lower the canary's failure voltage at 27 C without a slower decision. One
+way is a smaller comparator offset, so that a slower collapse is flagged sooner.

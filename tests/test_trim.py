@@ -1,63 +1,47 @@
-import math
-
 import pytest
 
-from avertbitloss.trim import MARGIN_V, TrimError, choose_trim
+from avertbitloss.trim import TrimError, choose_trim, target_rail
 
 
-def table(start=0.20, step=0.018):
-    return [start + code * step for code in range(16)]
+def flags(first_failing):
+    return [code >= first_failing for code in range(16)]
 
 
-def test_lowest_code_at_margin():
-    # 0.200 + 6 x 0.018 = 0.308 is the first level at least 0.300 V
-    trim = choose_trim(table(), 0.240)
-    assert trim.code == 6
-    assert trim.reached
-    assert math.isclose(trim.margin, 0.068, abs_tol=1e-9)
+def test_lowest_failing_code():
+    assert choose_trim(flags(6)) == (6, True)
 
 
-def test_margin_is_above_the_cell_not_below():
-    # a swapped sign would accept code 0, 40 mV below the cell
-    trim = choose_trim(table(), 0.240)
-    assert trim.margin >= MARGIN_V
+def test_first_and_last_codes():
+    assert choose_trim(flags(0)) == (0, True)
+    assert choose_trim(flags(15)) == (15, True)
 
 
-def test_margin_in_volts():
-    # the margin of 60 mV must not be read as 0.6 V or 6 mV
-    assert choose_trim(table(), 0.150).code == 1
-    assert choose_trim(table(), 0.100, margin=0.060).code == 0
+def test_no_failure_gives_highest_code_unreached():
+    assert choose_trim([False] * 16) == (15, False)
 
 
-def test_exact_margin_counts():
-    levels = table()
-    trim = choose_trim(levels, levels[4] - MARGIN_V)
-    assert trim.code == 4
+def test_lowest_not_highest():
+    # a non-monotonic canary set still takes the lowest failing code
+    fails = [False] * 16
+    fails[9] = True
+    fails[4] = True
+    assert choose_trim(fails) == (4, True)
 
 
-def test_unreached_gives_highest_code():
-    trim = choose_trim(table(), 0.600)
-    assert trim.code == 15
-    assert not trim.reached
-    assert trim.margin < 0
+def test_target_above_the_cell():
+    # 60 mV above, not below, and in volts
+    assert target_rail(0.290) == pytest.approx(0.350)
+    assert target_rail(0.100, margin=0.025) == pytest.approx(0.125)
 
 
-def test_no_failure_in_sweep_is_below():
-    levels = [-1.0] * 3 + table()[3:]
-    assert choose_trim(levels, 0.20).code == 4
-
-
-def test_wrong_length_fails():
+def test_garbled_input_fails():
     with pytest.raises(TrimError):
-        choose_trim(table()[:15], 0.2)
-
-
-def test_garbled_values_fail():
-    levels = table()
-    levels[5] = float("nan")
+        choose_trim(flags(3)[:15])
     with pytest.raises(TrimError):
-        choose_trim(levels, 0.2)
+        choose_trim([0] * 16)
     with pytest.raises(TrimError):
-        choose_trim(table(), "0.2")
+        target_rail(float("nan"))
     with pytest.raises(TrimError):
-        choose_trim(table(), 0.0)
+        target_rail(0.0)
+    with pytest.raises(TrimError):
+        target_rail("0.2")

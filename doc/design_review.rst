@@ -1,0 +1,131 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked cases by
+hand and reported only faults they could show. A second reading of the plan added cases S1 to S4.
+This table keeps each finding with its severity, the fix, and the run that covers it. "Later" marks
+a run that does not exist yet, and its row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - A trial one LSB below the canary's failure voltage at tt or ss_cold. The canary decays only
+       through its own leakage, takes milliseconds, and every trial reads "hold".
+     - serious
+     - A stress load on the canary nodes, on only in HOLD, sized from the canary map. The first
+       cut uses 3 nA on both nodes, mirrored from the bias.
+     - Canary bench ``decision_us`` at every corner (0.75 to 2.84 us). rail_margin and
+       model_agreement are later.
+   * - R2
+     - ss_cold, a failed trial followed by a higher one. The PMOS reset device at Vsg = VRAIL
+       cannot rewrite the canary within one RESET cycle.
+     - serious
+     - NMOS bypass across the header, high-side access device to VRAIL and low-side to 0 V in RESET.
+     - Canary bench ``reset_recovers`` at every corner (1 at all five).
+   * - R3
+     - Code 63 (0.93 V) at VDD = 1.62 V. A pfet pair cannot take the input, and NMOS taps and an
+       NMOS hold switch are nearly off.
+     - serious
+     - The OTA compares VSET with VRAIL / 2. Taps run from 0.150 to 0.465 V. hold_sw is a
+       transmission gate.
+     - ldo_loop at code 63 at ss_cold and sf_hot, with its settling and rail error figures.
+   * - R4
+     - fs_hot. The minimum pfet's threshold moves by about 170 mV, and one design-time trim cannot
+       follow the skewed corners.
+     - serious
+     - Trim per die at 27 C, as the lowest code that puts the canaries 60 mV above the worst cell.
+       The retention bench trims its own die.
+     - rail_margin at sf_hot and fs_hot. The first cut misses it, because the canary drifts
+       with temperature (see ``canary_map.rst``).
+   * - R5
+     - Three seeds at five corners. The canary spread is wider than the margin window.
+     - serious
+     - The per-die trim takes up the canary offset. The header is wide.
+     - rail_margin over 5 corners and 3 seeds. The 30-seed make target is later.
+   * - R6
+     - Wake at ff_hot with a break-before-make, and sleep entry dumping the array's charge onto VRAIL.
+     - serious
+     - Make-before-break in the interface (two delay cells of overlap), 10 uA bleed and fast OTA
+       for two cycles after the switch-over, OTA output clamp.
+     - Retention ``varray_min_*`` after each switch-over, bit_errors at the hot corners.
+   * - R7
+     - A search with no failure is not flagged.
+     - minor, not adopted
+     - A dead comparator already ends in ``error`` (R10), and a search with no failure rightly
+       stores code 1.
+     - Controller testbench cases "no failure" and "stuck comparator" (``make logic``).
+   * - R8
+     - The pass device sized for Vsg = VDD - 0.45 V needs W/L of 10^4 or more.
+     - minor
+     - Pass device sized for Vsg of 0.8 to 0.9 V, gate capacitance counted.
+     - ldo_pm_sleep and ldo_pm_cal at every corner.
+   * - R9
+     - A 100 kOhm nulling resistor puts the calibration zero below crossover.
+     - minor
+     - Rz of about 50 kOhm.
+     - ldo_pm_cal at every corner.
+   * - R10
+     - A comparator whose enable never arrives reads "hold" and gives code 1.
+     - minor
+     - The disabled comparator output is parked at "fail".
+     - Controller testbench "stuck comparator". The circuit fault that cuts an enable is later.
+   * - R11
+     - First trial released before VRAIL reaches it, at 70 C.
+     - minor
+     - canary_rst held through the four start cycles.
+     - Retention at the hot corners.
+   * - R12
+     - Sleep falls mid-search and the next sleep reuses an unverified code.
+     - minor
+     - The code is stored only after the sixth trial, and an abandoned search leaves the array
+       on VDD.
+     - Controller testbench cases for sleep falling mid-search and in the last trial.
+   * - R13
+     - Write at fs_hot with the cell at 1.98 V and the wordline at 1.8 V.
+     - minor
+     - The periphery in the benches runs on the corner's VDD.
+     - Retention bit_errors at fs_hot.
+   * - R14
+     - A retention run of 10 to 14 minutes makes CI about 35 minutes.
+     - minor
+     - One ngspice process for the whole bench, two-pass butterflies, saved nodes only.
+     - CI's wall time, printed by ``.ci/run``.
+   * - S1
+     - tt, 27 C, a trial 0.40 V below the canary's failure voltage. The comparator flags only
+       within 40 mV of convergence, so the high node must fall about 0.36 V within HOLD.
+     - serious
+     - The load sits on both nodes and is 3 nA. The low node stays at 0 V and the high node
+       falls to within the offset of it, so a far trial is flagged in 0.23 to 0.28 us at every
+       corner and no code offset is needed. The controller keeps a CODE_OFFSET parameter at 0.
+     - Canary map, far-trial case at every corner. Canary bench ``decision_us``.
+   * - S2
+     - ngspice's default gmin of 1e-12 S and abstol of 1 pA swamp the cell's leakage, so the
+       butterfly retention voltage reads about 77 mV high and rail_margin can pass falsely.
+     - serious
+     - Every bench with cells sets gmin = 1e-18 S and abstol = 1e-17 A, and the open bench
+       resistors are 1e18 Ohm. A tenfold smaller gmin moved the canary failure voltages by at most
+       1.3 mV where ngspice converged (at 1e-19 some sweeps no longer converge).
+     - Canary bench at gmin 1e-19 against 1e-18 (one run at tt, schematic).
+   * - S3
+     - The die calibrates at 0 C and later sleeps at 70 C on the stored code. The retention
+       voltage rises with temperature and nothing tells the user to recalibrate.
+     - serious
+     - Still open. The controller reuses the stored code, as the plan says. The rule that the
+       user must assert ``recal`` after a temperature change of more than a stated drift is not
+       yet given, because the canary does not yet track temperature.
+     - Later: a retention case that calibrates cold and holds hot.
+   * - S4
+     - ready is low while the array is already on VRAIL during the finish cycles, and an early
+       wake lets the microcontroller access the array at the rail.
+     - serious
+     - New output ``array_ok``, high only while VARRAY is at VDD. It falls one cycle before
+       ``to_rail`` rises and rises one cycle after it falls.
+     - Controller testbench: sleep falling in each finish cycle, with a monitor on array_ok
+       every cycle.

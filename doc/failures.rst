@@ -1,0 +1,75 @@
+Design failures
+===============
+
+Each entry is a failure met while the first-cut circuit was built, with its cause and the fix.
+Figures are schematic figures.
+
+Canary low node undershoot
+--------------------------
+
+A collapsing high node coupled the canary's low node 60 to 120 mV below ground through the gates
+of the opposite inverter, so a collapsed canary read "hold" for more than 20 us.
+Fix: a stress load of the same size on the low node holds it at 0 V.
+
+Long-channel canary header out of range
+---------------------------------------
+
+A header pfet with l=4 carries only 0.1 pA at Vsg = 0.4 V, so VCTRL would have had to go below 0 V
+to reach the lowest rail codes.
+Fix: a short-channel header (w=2, l=0.15).
+
+Comparator offset of 166 mV at fs_hot
+-------------------------------------
+
+The second-stage NMOS of the comparator ran at another current density than the load diode, which
+added a systematic offset that grew to 166 mV at fs_hot.
+Fix: the second-stage NMOS is w=1.26, l=2, which gives 38 to 57 mV over the corners.
+
+Canary drift against the array over temperature
+-----------------------------------------------
+
+At a constant 3 nA load the header's threshold moves the canary's failure voltage by 125 to 140 mV
+between 27 C and 70 C, while the array's worst cell moves by less than 35 mV.
+Not fixed in the first cut. The map and the candidate fix are in ``canary_map.rst``.
+
+Butterfly lobe reads zero below retention
+-----------------------------------------
+
+For a symmetric cell below its retention voltage the two curves cross on the diagonal, so the
+closed lobe measures exactly zero and a plain interpolation put the retention voltage at the lower
+supply step, up to 10 mV low.
+Fix: when the closed size is within 0.1 mV of zero, the two open steps above it are extrapolated,
+and the result is kept between the steps.
+
+Skewed cell shows an open lobe after losing a state
+---------------------------------------------------
+
+Below retention the single crossing of a skewed cell lies off the diagonal, and the lobe on its
+far side still has a positive size.
+Fix: only the smaller lobe is used, and it is signed negative in that case.
+
+array_ok high during the switch-back after reset
+------------------------------------------------
+
+An asynchronous reset while the array was held dropped to_rail at once and raised array_ok while
+the make-before-break switch-back was still in progress.
+Fix: array_ok resets low and rises one clock after reset.
+
+Verilator build failed without notice
+-------------------------------------
+
+The d_cosim wrapper had no timescale while the RTL did, so Verilator stopped on TIMESCALEMOD, but
+ngspice's vlnggen still exited 0.
+Fix: the wrapper has the same timescale, and the Makefile checks that the library exists.
+
+Retention bench too slow with separate decks
+--------------------------------------------
+
+The first retention bench ran the trim, the sequence and the corner butterflies as three ngspice
+decks. Each deck paid about two minutes to expand the kit's mismatch, and each of the 94 butterfly
+sweeps started with a fresh operating point of the whole circuit (8 to 13 s with gmin stepping),
+so the butterflies alone took about 50 minutes. Splitting off an array-only deck was no way out,
+because the mismatch draw of the array changed with the instances around it.
+Fix: one ngspice process in pipe mode runs every step of the bench on one netlist, the butterflies
+are two-dimensional DC sweeps with the forced node scaled to the supply, a coarse pass finds the
+worst cell before a 10 mV pass around it, and KLU solves the matrix.
