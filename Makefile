@@ -9,10 +9,13 @@ all: netlists cosim
 
 include mk/*.mk
 
-netlists: spice/sram_array.spice benches/periphery.spice
+netlists: spice/sram_array.spice spice/rail_dac.spice benches/periphery.spice
 
 spice/sram_array.spice: scripts/gen_array.py
 	$(PYTHON) scripts/gen_array.py $@
+
+spice/rail_dac.spice: scripts/gen_rail_dac.py
+	$(PYTHON) scripts/gen_rail_dac.py $@
 
 benches/periphery.spice: scripts/gen_periphery.py
 	$(PYTHON) scripts/gen_periphery.py $@
