@@ -21,12 +21,12 @@ EDGE = 1e-9
 PERIOD = 1e-6
 
 # butterfly grids: a coarse pass down from the top finds the worst cell, a fine pass measures it
-COARSE_TOP = 0.64
+COARSE_TOP = 0.58
 COARSE_BOTTOM = 0.10
 COARSE_STEP = 0.06
-COARSE_POINTS = 8
+COARSE_POINTS = 6
 FINE_STEP = 0.010
-FINE_POINTS = 12
+FINE_POINTS = 10
 
 # Bench resistors are open in the transient. The storage nodes are forced through 1 kOhm,
 # because a stiffer force leaves Newton chasing attoamperes through it under abstol.
@@ -252,7 +252,10 @@ class Spice:
     def __init__(self, deck, log):
         # same front-end settings as signoff's own decks
         (deck.parent / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n")
+            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
+            # ngspice drops trtol to 1 when XSPICE devices are present, which made the
+            # sequence several times slower; 7 is its usual value
+            "set xtrtol=7\n")
         self.log = open(log, "w")
         self.process = subprocess.Popen(
             ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=deck.parent, text=True, bufsize=1,

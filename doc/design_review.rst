@@ -110,9 +110,12 @@ a run that does not exist yet, and its row stands in ``signoff/pending``.
        butterfly retention voltage reads about 77 mV high and rail_margin can pass falsely.
      - serious
      - Every bench with cells sets gmin = 1e-18 S and abstol = 1e-17 A, and the open bench
-       resistors are 1e18 Ohm. A tenfold smaller gmin moved the canary failure voltages by at most
-       1.3 mV where ngspice converged (at 1e-19 some sweeps no longer converge).
-     - Canary bench at gmin 1e-19 against 1e-18 (one run at tt, schematic).
+       resistors are 1e18 Ohm. One butterfly half of the nominal cell (Q forced, QB read) is the
+       same to six digits at gmin 1e-18 and 1e-19, at tt 27 C (0.19 V) and at ss 0 C (0.15 V),
+       while gmin 1e-12 moves QB by up to 4 mV at tt and by up to 80 mV at ss 0 C. In the canary
+       bench a gmin of 1e-19 moved the failure voltages by at most 1.3 mV where ngspice converged.
+     - Plain ngspice decks of one sram_cell at the three gmin values (schematic), and the canary
+       bench at tt with gmin 1e-19.
    * - S3
      - The die calibrates at 0 C and later sleeps at 70 C on the stored code. The retention
        voltage rises with temperature and nothing tells the user to recalibrate.
