@@ -21,7 +21,7 @@ EDGE = 1e-9
 PERIOD = 1e-6
 
 # butterfly grids: a coarse pass down from the top finds the worst cell, a fine pass measures it
-COARSE_TOP = 0.58
+COARSE_TOP = 0.70
 COARSE_BOTTOM = 0.10
 COARSE_STEP = 0.06
 COARSE_POINTS = 6
@@ -284,8 +284,10 @@ class Spice:
         self.seconds += time.time() - tick
         for line in output:
             lowered = line.lower()
+            # source stepping is ngspice's last resort, so its failure is a failed operating point
             if re.match(r"^\s*error", lowered) or "failed!" in lowered or "singular matrix" in lowered \
-                    or "timestep too small" in lowered or "no convergence" in lowered:
+                    or "timestep too small" in lowered or "no convergence" in lowered \
+                    or "source stepping failed" in lowered:
                 raise BenchError(f"ngspice: {line.strip()}")
         return output
 
@@ -382,7 +384,10 @@ def sequence(spice, periphery, vdd, temp, trim):
     saves += [f"v(code{i})" for i in range(6)]
     saves += [f"v(bl{c})" for c in range(COLUMNS)] + [f"v(blb{c})" for c in range(COLUMNS)]
     spice.command(f"option temp={temp}\nalter vtrimset dc = {trim}")
-    spice.command("save " + " ".join(saves) + f"\ntran 20n {T_END} 0 100n uic")
+    # A shunt of 1e15 Ohm on every node keeps Newton from crawling on the nearly floating
+    # nodes of the canaries and switch trees (11 iterations a time point without it, 4 with).
+    # It is below a femtoampere at these rails, and the butterflies run without it.
+    spice.command("save " + " ".join(saves) + f"\noption rshunt=1e15\ntran 20n {T_END} 0 100n uic\noption rshunt=1e30")
 
     half = vdd / 2
     commands = [f"let diff{c} = v(bl{c}) - v(blb{c})" for c in range(COLUMNS)]

@@ -95,7 +95,9 @@ a run that does not exist yet, and its row stands in ``signoff/pending``.
    * - R14
      - A retention run of 10 to 14 minutes makes CI about 35 minutes.
      - minor
-     - One ngspice process for the whole bench, two-pass butterflies, saved nodes only.
+     - One ngspice process for the whole bench, coarse-to-fine butterflies, saved nodes only, and
+       a 1e15 Ohm node shunt in the sequence transient. The retention run is still about three
+       times the plan's 10 minutes (see ``failures.rst``), so the aim of 30 minutes for CI is missed.
      - CI's wall time, printed by ``.ci/run``.
    * - S1
      - tt, 27 C, a trial 0.40 V below the canary's failure voltage. The comparator flags only
@@ -109,8 +111,8 @@ a run that does not exist yet, and its row stands in ``signoff/pending``.
      - ngspice's default gmin of 1e-12 S and abstol of 1 pA swamp the cell's leakage, so the
        butterfly retention voltage reads about 77 mV high and rail_margin can pass falsely.
      - serious
-     - Every bench with cells sets gmin = 1e-18 S and abstol = 1e-17 A, and the open bench
-       resistors are 1e18 Ohm. One butterfly half of the nominal cell (Q forced, QB read) is the
+     - Every bench whose figures rest on cell leakage sets gmin = 1e-18 S and abstol = 1e-17 A,
+       and the open bench resistors are 1e18 Ohm (the loop bench uses abstol = 1e-15 A). One butterfly half of the nominal cell (Q forced, QB read) is the
        same to six digits at gmin 1e-18 and 1e-19, at tt 27 C (0.19 V) and at ss 0 C (0.15 V),
        while gmin 1e-12 moves QB by up to 4 mV at tt and by up to 80 mV at ss 0 C. In the canary
        bench a gmin of 1e-19 moved the failure voltages by at most 1.3 mV where ngspice converged.

@@ -73,3 +73,16 @@ because the mismatch draw of the array changed with the instances around it.
 Fix: one ngspice process in pipe mode runs every step of the bench on one netlist, the butterflies
 are two-dimensional DC sweeps with the forced node scaled to the supply, a coarse pass finds the
 worst cell before a 10 mV pass around it, and KLU solves the matrix.
+
+Sequence transient crawling at 11 Newton iterations a time point
+----------------------------------------------------------------
+
+With the array, the periphery and the IP in one deck, every time point of the sequence took about
+11 Newton iterations, against 4 for the array with its periphery alone and 4 for the IP alone, so
+20 us of the sequence took 440 s. ngspice also lowers trtol to 1 whenever XSPICE devices are
+present. The cause is the nearly floating nodes of the canaries and the switch trees, which at
+a gmin of 1e-18 S converge only slowly.
+Fix: the sequence transient runs with a shunt of 1e15 Ohm on every node (`option rshunt`), and
+`xtrtol` is set back to ngspice's usual trtol of 7. The same 20 us then take 135 s at 4 iterations a
+time point. The butterflies run without the shunt. On one cell at ss and 0 C, a shunt of 1e15 Ohm
+moves the butterfly curve by at most 0.5 mV.

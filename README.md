@@ -27,7 +27,29 @@ that rail through an LDO. The headline limit is the standby current including th
 Every figure below is from the schematic (no block is drawn yet). The run that made each figure
 is named beside it. The full list of rows that are not yet met is `signoff/pending`.
 
-RESULTS_TABLE
+| row | limit | figure | run |
+|---|---|---|---|
+| function_tt (bit errors, tt, no mismatch) | 0 | RET_BITS | retention, tt, schematic (RET_RUN) |
+| cal_cycles | at most 80 | RET_CYCLES | retention, tt, schematic (RET_RUN) |
+| standby_current | at most 5 uA | RET_STANDBY | retention, tt, schematic (RET_RUN) |
+| rail_margin | 25 to 150 mV | RET_MARGIN | retention, tt, schematic (RET_RUN) |
+| leak_ratio (stretch) | at most 0.1 | RET_LEAK | retention, tt, schematic (RET_RUN) |
+| canary_step_min | at least 2 mV | 2.29 (sf_hot) to 7.29 mV (fs_hot) | canary, every corner, schematic |
+| canary_step_max | at most 25 mV | 17.29 mV at every corner | canary, every corner, schematic |
+| canary decision time (own row of the plan) | at most 6 us | 0.75 (tt) to 2.84 us (sf_hot) | canary, every corner, schematic |
+| ldo_pm_sleep | at least 45 deg | 67.9 (tt) to 69.2 deg (ss_cold) | ldo_loop, every corner, schematic |
+| ldo_pm_cal | at least 45 deg | 95.5 (fs_hot) to 96.6 deg (tt) | ldo_loop, every corner, schematic |
+| LDO settling in calibration (3 mV) | about 2 us | 1.27 (ff_hot) to 2.05 us (ss_cold) | ldo_loop, every corner, schematic |
+
+The canary and ldo_loop figures come from `signoff sim signoff/avertbitloss.toml canary --corner <c>`
+and `... ldo_loop --corner <c>`, one run at each corner. The retention figures come from
+`make retention` (`signoff sim signoff/avertbitloss.toml retention --corner tt`), which also runs
+the three mismatch samples of the typical corner. The other corners of the retention bench, the
+model, the logic bench and the flow run only in CI; their state is in `signoff/pending`.
+
+The first-cut canary does not yet meet the plan. Its lowest trim code fails at 0.40 V at tt, well
+above the array's worst cell (0.19 V nominal), and between the 27 C trim and the hot corners it
+drifts by 115 to 175 mV against the array. `doc/canary_map.rst` has the map and a second attempt.
 
 ## Setting up and running
 
