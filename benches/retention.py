@@ -323,7 +323,8 @@ def butterfly_supply(spice, folder, supply, points):
     for side, forced, read in (("q", Q_FORCE, "qb"), ("qb", QB_FORCE, "q")):
         columns = " ".join(f"v(xarr.xr{r}c{c}.{read})" for r, c in CELLS)
         spice.command(alter_all(forced, NODE_FORCE))
-        spice.command(f"dc vfq 0 {supply + 1e-6:.6f} {supply / points:.6g}\n"
+        step = supply / points
+        spice.command(f"dc vfq 0 {supply + step / 2:.6f} {step:.9g}\n"
                       f"wrdata {folder}/{side}_{millivolts:04d}.dat {columns}\ndestroy all")
         spice.command(alter_all(forced, OPEN))
     spice.command(alter_all(ARRAY_FORCE, OPEN))
