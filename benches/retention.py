@@ -285,7 +285,7 @@ class Spice:
         for line in output:
             lowered = line.lower()
             # source stepping is ngspice's last resort, so its failure is a failed operating point
-            if re.match(r"^\s*error", lowered) or "failed!" in lowered or "singular matrix" in lowered \
+            if re.match(r"^\s*error\b", lowered) or "failed!" in lowered or "singular matrix" in lowered \
                     or "timestep too small" in lowered or "no convergence" in lowered \
                     or "source stepping failed" in lowered:
                 raise BenchError(f"ngspice: {line.strip()}")
