@@ -3,7 +3,7 @@ CONFIG := signoff/avertbitloss.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: all netlists test retention canary ldo signoff clean
+.PHONY: all netlists test retention canary ldo signoff clean canary-map
 
 all: netlists cosim
 
@@ -35,3 +35,7 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# canary map, all five corners (long; results are recorded in doc/canary_map.rst)
+canary-map:
+	for corner in tt ss_cold ff_hot sf_hot fs_hot; do $(PYTHON) scripts/canary_map.py $$corner || exit 1; done

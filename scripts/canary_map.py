@@ -134,7 +134,7 @@ echo "dec {load} {vctrl} {vrail} {kind} $&td"
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("corners", nargs="+", choices=sorted(CORNERS))
-    parser.add_argument("--out", default="/tmp/canary/map")
+    parser.add_argument("--out", default="build/canary_map")
     args = parser.parse_args()
     os.makedirs(args.out, exist_ok=True)
     for corner in args.corners:

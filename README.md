@@ -66,7 +66,9 @@ and the tests with
 
     python3 -m pip install pytest numpy && python3 -m pytest -q tests
 
-`make` builds the d_cosim library of the controller and the generated netlists first.
+`make` builds the d_cosim library of the controller and the generated netlists first. The
+retention bench takes about 35 minutes of one core at tt, and `signoff sim` also runs the three
+mismatch samples of the corner beside the nominal run.
 CI runs `.ci/run`, which builds everything, runs the tests and then `signoff run` on every
 configuration in `signoff/`.
 
