@@ -423,7 +423,8 @@ def sequence(spice, periphery, vdd, temp, trim):
         for name, start in windows.items()))
     for name in windows:
         figures[f"vmin_{name}"] = printed(output, f"vmin_{name}")
-    spice.command("destroy all")
+    # the save list of the sequence would otherwise also thin out every later analysis
+    spice.command("destroy all\nsave all")
     return figures
 
 
