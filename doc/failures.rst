@@ -86,3 +86,13 @@ Fix: the sequence transient runs with a shunt of 1e15 Ohm on every node (`option
 `xtrtol` is set back to ngspice's usual trtol of 7. The same 20 us then take 135 s at 4 iterations a
 time point. The butterflies run without the shunt. On one cell at ss and 0 C, a shunt of 1e15 Ohm
 moves the butterfly curve by at most 0.5 mV.
+
+Bit errors in one mismatch sample at tt
+---------------------------------------
+
+In the retention bench at tt, sample 3 read 4 of 512 bits wrong with a held rail of 447 mV and a
+worst cell of 308 mV at 27 C (schematic, `signoff sim signoff/avertbitloss.toml retention --corner
+tt`). Three are cells of the inverse pattern that still held the first pattern, and one is a cell
+of the first pattern that read back flipped, so the cell's write and read margins under mismatch
+are the likely cause rather than the hold. Not fixed yet: the bit cell needs its write and read
+margins checked over mismatch, and the bit_errors row stays pending.
