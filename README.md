@@ -29,17 +29,24 @@ is named beside it. The full list of rows that are not yet met is `signoff/pendi
 
 | row | limit | figure | run |
 |---|---|---|---|
-| function_tt (bit errors, tt, no mismatch) | 0 | RET_BITS | retention, tt, schematic (RET_RUN) |
-| cal_cycles | at most 80 | RET_CYCLES | retention, tt, schematic (RET_RUN) |
-| standby_current | at most 5 uA | RET_STANDBY | retention, tt, schematic (RET_RUN) |
-| rail_margin | 25 to 150 mV | RET_MARGIN | retention, tt, schematic (RET_RUN) |
-| leak_ratio (stretch) | at most 0.1 | RET_LEAK | retention, tt, schematic (RET_RUN) |
+| function_tt (bit errors, tt, no mismatch) | 0 | 0 of 512 reads | retention, tt nominal, schematic |
+| cal_cycles | at most 80 | 74 (7 for a later sleep) | retention, tt nominal and 3 samples, schematic |
+| standby_current | at most 5 uA | 2.57 uA (2.56 to 2.62 over the samples) | retention, tt nominal and 3 samples, schematic |
+| rail_margin | 25 to 150 mV | 235 mV nominal (403 mV held, worst cell 168 mV); 137, 87 and 139 mV over the samples | retention, tt, schematic |
+| bit_errors with mismatch | 0 | 0, 0 and 4 of 512 over the three tt samples | retention, tt samples, schematic |
 | canary_step_min | at least 2 mV | 2.29 (sf_hot) to 7.29 mV (fs_hot) | canary, every corner, schematic |
 | canary_step_max | at most 25 mV | 17.29 mV at every corner | canary, every corner, schematic |
 | canary decision time (own row of the plan) | at most 6 us | 0.75 (tt) to 2.84 us (sf_hot) | canary, every corner, schematic |
 | ldo_pm_sleep | at least 45 deg | 67.9 (tt) to 69.2 deg (ss_cold) | ldo_loop, every corner, schematic |
 | ldo_pm_cal | at least 45 deg | 95.5 (fs_hot) to 96.6 deg (tt) | ldo_loop, every corner, schematic |
 | LDO settling in calibration (3 mV) | about 2 us | 1.27 (ff_hot) to 2.05 us (ss_cold) | ldo_loop, every corner, schematic |
+
+The retention figures come from one `make retention` run. Its nominal and sample runs stopped at
+the array leakage step after the sequence, because of a bench fault fixed since (the save list of
+the sequence thinned out the later operating points), so leak_ratio has no figure from this
+session and the figures above were read from the measurements in the runs' logs. The held rail
+lies 10 mV above the code's nominal rail, the lowest VARRAY after each switch-over is 11 to 14 mV
+below the held rail, and every read of the nominal run is a full-swing bitline difference.
 
 The canary and ldo_loop figures come from `signoff sim signoff/avertbitloss.toml canary --corner <c>`
 and `... ldo_loop --corner <c>`, one run at each corner. The retention figures come from
