@@ -45,8 +45,8 @@ The retention figures come from one `make retention` run. Its nominal and sample
 the array leakage step after the sequence, because of a bench fault fixed since (the save list of
 the sequence thinned out the later operating points), so leak_ratio has no figure from this
 session and the figures above were read from the measurements in the runs' logs. The held rail
-lies 10 mV above the code's nominal rail, the lowest VARRAY after each switch-over is 11 to 14 mV
-below the held rail, and every read of the nominal run is a full-swing bitline difference.
+lies 3.5 mV (nominal) to 23 mV (sample 1) above the code's rail of 0.30 V + code x 10 mV, the
+lowest VARRAY after each switch-over is 11 to 16 mV below the held rail, and every read of the nominal run is a full-swing bitline difference.
 
 The canary and ldo_loop figures come from `signoff sim signoff/avertbitloss.toml canary --corner <c>`
 and `... ldo_loop --corner <c>`, one run at each corner. The retention figures come from
