@@ -21,7 +21,8 @@ EDGE = 1e-9
 PERIOD = 1e-6
 
 # butterfly grids: a coarse pass down from the top finds the worst cell, a fine pass measures it
-COARSE_TOP = 0.70
+COARSE_TOP = 0.58
+COARSE_TOP_HOT = 0.70
 COARSE_BOTTOM = 0.10
 COARSE_STEP = 0.06
 COARSE_POINTS = 6
@@ -339,9 +340,9 @@ def closed_at(folder, supply):
     return False
 
 
-def worst_cell(spice, folder):
+def worst_cell(spice, folder, top=COARSE_TOP):
     coarse = folder / "coarse"
-    supply = COARSE_TOP
+    supply = top
     butterfly_supply(spice, coarse, supply, COARSE_POINTS)
     while True:
         supply = round(supply - COARSE_STEP, 3)
@@ -350,8 +351,8 @@ def worst_cell(spice, folder):
         butterfly_supply(spice, coarse, supply, COARSE_POINTS)
         if closed_at(coarse, supply):
             break
-    if supply + COARSE_STEP > COARSE_TOP - 1e-6 and closed_at(coarse, COARSE_TOP):
-        raise BenchError(f"a cell is lost at {COARSE_TOP} V already")
+    if supply + COARSE_STEP > top - 1e-6 and closed_at(coarse, top):
+        raise BenchError(f"a cell is lost at {top} V already")
 
     fine = folder / "fine"
     steps = int(round(COARSE_STEP / FINE_STEP))
@@ -468,7 +469,7 @@ def main():
         figures = sequence(spice, periphery, vdd, temp, trim)
 
         # butterflies and leakage at the corner, same circuit
-        worst = worst_27 if abs(temp - 27) < 1e-6 else worst_cell(spice, work / "butterfly_corner")
+        worst = worst_27 if abs(temp - 27) < 1e-6 else worst_cell(spice, work / "butterfly_corner", COARSE_TOP_HOT)
         leak = leakage(spice, figures["held"])
     finally:
         spice.close()
