@@ -79,7 +79,7 @@ Sequence transient crawling at 11 Newton iterations a time point
 
 With the array, the periphery and the IP in one deck, every time point of the sequence took about
 11 Newton iterations, against 4 for the array with its periphery alone and 4 for the IP alone, so
-20 us of the sequence took 440 s. ngspice also lowers trtol to 1 whenever XSPICE devices are
+20 us of the sequence took 440 s (plain ngspice runs of the retention netlist at tt, schematic). ngspice also lowers trtol to 1 whenever XSPICE devices are
 present. The cause is the nearly floating nodes of the canaries and the switch trees, which at
 a gmin of 1e-18 S converge only slowly.
 Fix: the sequence transient runs with a shunt of 1e15 Ohm on every node (`option rshunt`), and
