@@ -453,12 +453,26 @@ def main():
     text, periphery = netlist(header, cells, vdd, vref)
     deck = work / "retention.sp"
     deck.write_text(text)
+    started = time.time()
     spice = Spice(deck, work / "retention.log")
+    profile = {}
+
+    def lap(name):
+        nonlocal started
+        now = time.time()
+        profile[name] = now - started
+        started = now
+        output = spice.command("rusage totiter traniter tranpoints trancuriters totanalysis loadtime")
+        (work / f"rusage_{name}.txt").write_text("\n".join(output) + "\n")
+
     try:
+        lap("load")
         # trim at 27 C on this die
         worst_27 = worst_cell(spice, work / "butterfly_27")
+        lap("butterfly_27")
         target = target_rail(worst_27.vret)
         fails = canary_flags(spice, target, vdd)
+        lap("trim")
         trim, reached = choose_trim(fails)
         print(f"vret_max_27_mv = {worst_27.vret * 1e3:.2f}")
         print(f"trim_target_mv = {target * 1e3:.1f}")
@@ -467,10 +481,13 @@ def main():
 
         # calibrate, hold and read back at the corner
         figures = sequence(spice, periphery, vdd, temp, trim)
+        lap("sequence")
 
         # butterflies and leakage at the corner, same circuit
         worst = worst_27 if abs(temp - 27) < 1e-6 else worst_cell(spice, work / "butterfly_corner", COARSE_TOP_HOT)
+        lap("butterfly_corner")
         leak = leakage(spice, figures["held"])
+        lap("leakage")
     finally:
         spice.close()
 
@@ -488,6 +505,8 @@ def main():
         print(f"varray_min_{name}_mv = {figures[f'vmin_{name}'] * 1e3:.2f}")
     print(f"reuse_cycles = {int((figures['t_ready2'] - T_SLEEP_B) // PERIOD)}")
     print(f"ngspice_wall_s = {spice.seconds:.0f}")
+    for name, seconds in profile.items():
+        print(f"profile_{name}_s = {seconds:.1f}")
     return 0
 
 
