@@ -8,7 +8,7 @@ canary set: failure voltage over the trim codes, decision time and reset recover
 .include spice/canary_set.spice
 .option gmin=1e-18 abstol=1e-17
 
-.param b0=0 b1=0 b2=0 b3=0
+.param b0=0 b1=0 b2=0 b3=1
 .param vlow=0.4 vhigh=0.5
 
 * supplies
@@ -74,14 +74,8 @@ CF5 f5 0 5f
 
 .control
 set num_threads=1
-save vdd vctrl f0 f1 f2 f3 f4 f5
-set bad = 0
-set prev = -1
-set top = 0.95
-set smin = 1000
-set smax = -1000
+save vdd vctrl f0 f1 f2 f3 f4 f5 xset.q0 xset.qb0 xset.q1 xset.qb1 xset.q2 xset.qb2 xset.q3 xset.qb3 xset.q4 xset.qb4 xset.q5 xset.qb5
 
-* failure voltage of each trim code: rail swept down in HOLD, first flag of any comparator
 op
 let vdd_v = v(vdd)
 let half_v = vdd_v / 2
@@ -91,6 +85,18 @@ alter VRST dc = 0
 alter VRSTB dc = $vddv
 alter VHOLD dc = $vddv
 alter VHOLDB dc = 0
+
+* failure voltage of every code: VRAIL swept down in HOLD until the first comparator flags.
+* A coarse sweep from 45 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
+* places the flag in it, and a full sweep from 0.95 V is the fallback when the coarse one misses.
+set bad = 0
+set prev = -1
+set smin = 1000
+set smax = -1000
+set v0 = -1
+set v15 = -1
+set lo = -1
+set hi = -1
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let c3 = floor($code / 8)
   let c2 = floor($code / 4) - 2 * c3
@@ -113,17 +119,60 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   alter VT2B dc = $&t2b
   alter VT3B dc = $&t3b
 
-* each sweep starts 150 mV above the last code's failure, so a fall between codes still shows
-  dc VRAIL $top 0.05 -0.0025
-  let flags = v(f0) + v(f1) + v(f2) + v(f3) + v(f4) + v(f5)
-  let vc = v(vctrl)[0]
-  echo "vctrl_code$code = $&vc"
+  set top = 0.95
+  set stop = 0.1
+  if $prev > 0
+    let top_v = $prev + 0.045
+    let stop_v = $prev - 0.03
+    set top = "$&top_v"
+    set stop = "$&stop_v"
+  end
   let vf = -1
-  meas dc vf when flags = $half rise = 1
-  echo "vfail_code$code = $&vf"
+  dc VRAIL $top $stop -0.005
+  let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+  let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+  let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+  let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+  let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+  if fmax[0] < $half
+    meas dc vf when fmax = $half rise = 1
+  end
   if vf < 0.05
-    set bad = "1"
+    let vf = -1
+    dc VRAIL 0.95 0.1 -0.005
+    let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+    let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+    let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+    let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+    let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+    if fmax[0] < $half
+      meas dc vf when fmax = $half rise = 1
+    end
+  end
+  if vf > 0.05
+    let ftop = vf + 0.005
+    let fstop = vf - 0.005
+    let vc = vf
+    let vf = -1
+    dc VRAIL $&ftop $&fstop -0.001
+    let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+    let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+    let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+    let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+    let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+    if fmax[0] < $half
+      meas dc vf when fmax = $half rise = 1
+    end
+    if vf < 0.05
+      let vf = vc
+    end
+  end
+  let vf_mv = vf * 1000
+  if vf < 0.05
+    set bad = 1
+    echo "vfail_mv_code$code = missing"
   else
+    echo "vfail_mv_code$code = $&vf_mv"
     if $prev > 0
       let st = 1000 * (vf - $prev)
       if st < $smin
@@ -134,15 +183,18 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       end
     end
     set prev = "$&vf"
-    let next_top = vf + 0.15
-    if next_top > 0.95
-      let next_top = 0.95
+    if $code = 0
+      set v0 = "$&vf_mv"
     end
-    set top = "$&next_top"
+    if $code = 15
+      set v15 = "$&vf_mv"
+    end
     if $code = 8
-      let lo_v = vf - 0.010
+      let lo1_v = vf - 0.010
+      let lo2_v = vf - 0.020
       let hi_v = vf + 0.020
-      set lo = "$&lo_v"
+      set lo = "$&lo1_v"
+      set lo2 = "$&lo2_v"
       set hi = "$&hi_v"
     end
   end
@@ -153,43 +205,214 @@ if $bad = 0
   echo "step_min_mv = $smin"
   echo "step_max_mv = $smax"
 else
-  echo "failed_codes = 1"
+  echo "step_min_mv = missing"
+  echo "step_max_mv = missing"
+end
+if $v0 > 0
+  echo "vfail_code0_mv = $v0"
+else
+  echo "vfail_code0_mv = missing"
+end
+if $v15 > 0
+  echo "vfail_code15_mv = $v15"
+else
+  echo "vfail_code15_mv = missing"
 end
 
-* decision one LSB below failure at code 8, then a trial 20 mV above it
-if $bad = 0
-  alterparam b0 = 0
-  alterparam b1 = 0
-  alterparam b2 = 0
-  alterparam b3 = 1
+* code 8, two trials: one LSB below failure, then 20 mV above it after a failed trial
+set dec1 = missing
+set dec2 = missing
+set recovers = missing
+if $lo > 0
   alterparam vlow = $lo
   alterparam vhigh = $hi
   reset
-  tran 2n 20u 0 20n uic
-  let flags = v(f0) + v(f1) + v(f2) + v(f3) + v(f4) + v(f5)
+  tran 5n 20u 0 20n uic
+  let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+  let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+  let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+  let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+  let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+
+* the flag counts from its last rise before FLIP, since a comparator near its threshold can chatter
+  let first_end = -1
+  let second_end = 10
   let tflag = -1
-  meas tran tflag when flags = $half rise = 1 from = 1.0012u
-  let first_trial = -1
-  let second_trial = -1
-  meas tran first_trial find flags at = 9.99u
-  meas tran second_trial find flags at = 19.99u
-  if tflag > 0
-    let decision = (tflag - 1.0012u) * 1e6
-    echo "decision_us = $&decision"
-  else
-    echo "decision_flag_missing = 1"
+  meas tran first_end find fmax at = 9.99u
+  meas tran second_end find fmax at = 19.99u
+  if first_end > $half
+    meas tran tflag when fmax = $half rise = last from = 1.0012u to = 9.99u
+    if tflag > 1.0012u
+      let d_us = (tflag - 1.0012u) * 1e6
+      set dec1 = "$&d_us"
+    end
   end
-  let rec = 0
-  if first_trial > $half
-    if second_trial < 0.1
-      if second_trial > -0.5
-        let rec = 1
+
+* every canary written back by the end of the second RESET
+  let w0 = -1
+  let w1 = -1
+  let w2 = -1
+  let w3 = -1
+  let w4 = -1
+  let w5 = -1
+  let d0 = v(xset.q0) - v(xset.qb0)
+  let d1 = v(xset.q1) - v(xset.qb1)
+  let d2 = v(xset.q2) - v(xset.qb2)
+  let d3 = v(xset.qb3) - v(xset.q3)
+  let d4 = v(xset.qb4) - v(xset.q4)
+  let d5 = v(xset.qb5) - v(xset.q5)
+  meas tran w0 find d0 at = 10.99u
+  meas tran w1 find d1 at = 10.99u
+  meas tran w2 find d2 at = 10.99u
+  meas tran w3 find d3 at = 10.99u
+  meas tran w4 find d4 at = 10.99u
+  meas tran w5 find d5 at = 10.99u
+  let wmin = w0
+  if w1 < wmin
+    let wmin = w1
+  end
+  if w2 < wmin
+    let wmin = w2
+  end
+  if w3 < wmin
+    let wmin = w3
+  end
+  if w4 < wmin
+    let wmin = w4
+  end
+  if w5 < wmin
+    let wmin = w5
+  end
+  let written = wmin / $hi
+  echo "reset_written_fraction = $&written"
+  set recovers = 0
+  if first_end > $half
+    if second_end < 0.1
+      if second_end > -0.5
+        if written > 0.8
+          set recovers = 1
+        end
       end
     end
   end
-  echo "reset_recovers = $&rec"
-  echo "trial_low_v = $lo"
-  echo "trial_high_v = $hi"
+
+* code 8, two LSB below failure
+  alterparam vlow = $lo2
+  reset
+  tran 5n 10u 0 20n uic
+  let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+  let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+  let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+  let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+  let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+  let first_end = -1
+  let tflag = -1
+  meas tran first_end find fmax at = 9.99u
+  if first_end > $half
+    meas tran tflag when fmax = $half rise = last from = 1.0012u to = 9.99u
+    if tflag > 1.0012u
+      let d_us = (tflag - 1.0012u) * 1e6
+      set dec2 = "$&d_us"
+    end
+  end
 end
+echo "decision_us = $dec1"
+echo "decision_2lsb_us = $dec2"
+echo "reset_recovers = $recovers"
+
+* codes 0 and 15 again at 27 C, same process and supply
+option temp = 27
+set c27_0 = missing
+set c27_15 = missing
+foreach code 0 15
+  if $code = 0
+    alter VT0 dc = 0
+    alter VT1 dc = 0
+    alter VT2 dc = 0
+    alter VT3 dc = 0
+    alter VT0B dc = $vddv
+    alter VT1B dc = $vddv
+    alter VT2B dc = $vddv
+    alter VT3B dc = $vddv
+  else
+    alter VT0 dc = $vddv
+    alter VT1 dc = $vddv
+    alter VT2 dc = $vddv
+    alter VT3 dc = $vddv
+    alter VT0B dc = 0
+    alter VT1B dc = 0
+    alter VT2B dc = 0
+    alter VT3B dc = 0
+  end
+  alter VRST dc = 0
+  alter VRSTB dc = $vddv
+  alter VHOLD dc = $vddv
+  alter VHOLDB dc = 0
+  set top = 0.95
+  set stop = 0.1
+  if $code = 0
+    if $v0 > 0
+      let top_v = $v0 / 1000 + 0.1
+      let stop_v = $v0 / 1000 - 0.15
+      set top = "$&top_v"
+      set stop = "$&stop_v"
+    end
+  else
+    if $v15 > 0
+      let top_v = $v15 / 1000 + 0.1
+      let stop_v = $v15 / 1000 - 0.15
+      set top = "$&top_v"
+      set stop = "$&stop_v"
+    end
+  end
+  let vf = -1
+  dc VRAIL $top $stop -0.005
+  let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+  let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+  let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+  let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+  let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+  if fmax[0] < $half
+    meas dc vf when fmax = $half rise = 1
+  end
+  if vf < 0.05
+    let vf = -1
+    dc VRAIL 0.95 0.1 -0.005
+    let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+    let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+    let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+    let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+    let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+    if fmax[0] < $half
+      meas dc vf when fmax = $half rise = 1
+    end
+  end
+  if vf > 0.05
+    let ftop = vf + 0.005
+    let fstop = vf - 0.005
+    let vc = vf
+    let vf = -1
+    dc VRAIL $&ftop $&fstop -0.001
+    let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+    let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+    let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+    let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+    let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+    if fmax[0] < $half
+      meas dc vf when fmax = $half rise = 1
+    end
+    if vf < 0.05
+      let vf = vc
+    end
+    let vf_mv = vf * 1000
+    if $code = 0
+      set c27_0 = "$&vf_mv"
+    else
+      set c27_15 = "$&vf_mv"
+    end
+  end
+end
+echo "vfail_code0_27c_mv = $c27_0"
+echo "vfail_code15_27c_mv = $c27_15"
 .endc
 .end

@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Map one canary_one's static failure voltage and decision time against load current and VCTRL.
+"""Canary map: one canary_one against a forced load, and the whole canary set with mismatch.
 
 Runs plain ngspice decks in a scratch folder, one corner a call, and prints the tables that
-doc/canary_map.rst records. The load current is forced through a diode replica of the stress load.
+doc/canary_map.rst records. The plot option draws failure voltage against trim code from the
+canary bench's logs.
 """
 import argparse
 import json
@@ -27,13 +28,15 @@ CORNERS = {
 }
 LOADS = [0.3e-9, 1e-9, 3e-9, 10e-9]
 VCTRLS = [round(0.04 * i, 3) for i in range(16)]
+SEEDS = [1, 2, 3, 4]
+SET_BLOCKS = ["bias", "vctrl_dac", "canary_bias", "canary_one", "canary_zero", "comparator", "canary_set"]
 
 
-def header(corner):
+def kit(corner, mismatch=0, seed=None):
     process, vdd, temp, rescap = CORNERS[corner]
     rc = {"nom": "res_typical__cap_typical", "high": "res_high__cap_high", "low": "res_low__cap_low"}[rescap]
     pr = {"nom": "nom", "high": "high", "low": "low"}[rescap]
-    lines = [".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
+    lines = [f".param MC_MM_SWITCH={mismatch} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1"]
     lines += [f".include {PDK}/continuous/parameters_fet_{process}.spice",
               f".include {PDK}/continuous/parameters_res_{pr}.spice",
               f".include {PDK}/continuous/parameters_cap_{pr}.spice"]
@@ -43,8 +46,15 @@ def header(corner):
               f".include {PDK}/corners/{process}/specialized_cells.spice",
               f".include {PDK}/rescap/{rc}.spice",
               f".include {PDK}/rescap/{rc}__lin.spice",
-              f".temp {temp}", f".param vdd={vdd}",
-              f".include {ROOT}/spice/canary_one.spice",
+              f".temp {temp}", f".param vdd={vdd}"]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
+    return lines
+
+
+def header(corner):
+    lines = kit(corner)
+    lines += [f".include {ROOT}/spice/canary_one.spice",
               ".option gmin=1e-18 abstol=1e-17",
               "VR vrail 0 0.95", "VC vctrl 0 0", "ILD 0 vload 1n",
               "XLD vload vload 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42",
@@ -131,13 +141,112 @@ echo "dec {load} {vctrl} {vrail} {kind} $&td"
     return out
 
 
+def set_deck(corner, mismatch, seed):
+    """Whole canary set with its bias and VCTRL string, codes 0 and 15 swept down at 27 C."""
+    _, vdd, _, _ = CORNERS[corner]
+    lines = ["canary set mismatch map"] + kit(corner, mismatch, seed)
+    lines += [f".include {ROOT}/spice/{block}.spice" for block in SET_BLOCKS]
+    lines += [".option gmin=1e-18 abstol=1e-17", "VDD vdd 0 {vdd}", "VREF vref 0 1.2"]
+    for bit in range(4):
+        lines += [f"VT{bit} t{bit} 0 0", f"VT{bit}B t{bit}b 0 {{vdd}}"]
+
+    # The first sweep point runs RESET, so every canary starts written whatever its mismatch; the
+    # sweep then carries the written state down, as a nodeset alone does not always.
+    lines += [f"BRST rst 0 V = v(vrail) > 0.955 ? {vdd} : 0", f"BRSTB rstb 0 V = v(vrail) > 0.955 ? 0 : {vdd}",
+              f"BHOLD hold 0 V = v(vrail) > 0.955 ? 0 : {vdd}", f"BHOLDB holdb 0 V = v(vrail) > 0.955 ? {vdd} : 0",
+              "VCAL calen 0 {vdd}", "VCALB calenb 0 0", "VEN en 0 {vdd}", "VENB enb 0 0", "VRAIL vrail 0 0.96",
+              "XBIAS vref vbn vdd 0 bias",
+              "XDAC vref t0 t1 t2 t3 t0b t1b t2b t3b en enb vctrl vdd 0 vctrl_dac",
+              "XSET vrail vctrl vdd 0 vbn rst rstb hold holdb calen calenb f0 f1 f2 f3 f4 f5 canary_set"]
+    high = {0: "q", 1: "q", 2: "q", 3: "qb", 4: "qb", 5: "qb"}
+    for k in range(6):
+        low = "qb" if high[k] == "q" else "q"
+        lines.append(f".nodeset v(xset.{high[k]}{k})=0.95 v(xset.{low}{k})=0")
+    lines += [".control", "set num_threads=1", "save " + " ".join(f"f{k}" for k in range(6))]
+    for code in (0, 15):
+        level = vdd if code == 15 else 0
+        for bit in range(4):
+            lines += [f"alter VT{bit} dc = {level}", f"alter VT{bit}B dc = {vdd - level}"]
+
+        # each comparator's own flag, so the set's failure is the highest of the six
+        lines.append("dc VRAIL 0.96 0.1 -0.0025")
+        for k in range(6):
+            lines += ["let vf = -1", f"if v(f{k})[2] < {vdd / 2}",
+                      f"  meas dc vf when v(f{k}) = {vdd / 2} rise = 1", "end",
+                      f'echo "canary {code} {k} $&vf"']
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_map(folder, corner):
+    """Failure voltage of codes 0 and 15 of each canary, nominal and over the fixed seeds."""
+    rows = []
+    for seed in [None] + SEEDS:
+        name = f"set_{corner}_" + ("nominal" if seed is None else f"seed{seed}")
+        out = run(folder, name, set_deck(corner, 0 if seed is None else 1, seed))
+        found = {}
+        for line in out.splitlines():
+            m = re.match(r"canary (\d+) (\d) (\S+)", line)
+            if m:
+                found[(int(m[1]), int(m[2]))] = float(m[3])
+        if len(found) != 12 or not all(0.05 < v < 0.95 for v in found.values()):
+            sys.exit(f"{name}: {len(found)} of 12 failure voltages, or a sweep without a flag")
+        rows.append({"seed": seed, "code0": [found[(0, k)] for k in range(6)],
+                     "code15": [found[(15, k)] for k in range(6)]})
+    return rows
+
+
+def plot(logs, png):
+    """Failure voltage against trim code, one line a corner, from canary bench logs."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    fig, ax = plt.subplots(figsize=(6.4, 4.2))
+    for log in logs:
+        corner = os.path.basename(os.path.dirname(log))
+        values = {}
+        with open(log) as f:
+            for line in f:
+                m = re.match(r"vfail_mv_code(\d+) = (\S+)", line)
+                if m and m[2] != "missing":
+                    values[int(m[1])] = float(m[2])
+        codes = sorted(values)
+        ax.plot(codes, [values[c] for c in codes], marker="o", markersize=3, label=corner)
+    ax.set_xlabel("trim code")
+    ax.set_ylabel("failure voltage of the canary set (mV)")
+    ax.set_xticks(range(16))
+    ax.grid(True, alpha=0.3)
+    ax.legend()
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corners", nargs="+", choices=sorted(CORNERS))
+    parser.add_argument("corners", nargs="*", choices=sorted(CORNERS))
     parser.add_argument("--out", default="build/canary_map")
+    parser.add_argument("--only-mismatch", action="store_true", help="skip the single-canary load map")
+    parser.add_argument("--plot", nargs="+", metavar="LOG", help="canary bench logs to plot, one a corner")
+    parser.add_argument("--png", default="doc/canary_map_codes.png")
     args = parser.parse_args()
+    args.out = os.path.abspath(args.out)
     os.makedirs(args.out, exist_ok=True)
+    if args.plot:
+        plot(args.plot, args.png)
     for corner in args.corners:
+        process = CORNERS[corner][0]
+        at27 = "tt" if process == "tt" else f"{process}_27"
+        rows = mismatch_map(args.out, at27)
+        with open(os.path.join(args.out, f"mismatch_{at27}.json"), "w") as f:
+            json.dump(rows, f)
+        print(f"# {at27}: failure voltage (mV) of canaries 0 to 5 and of the set")
+        for row in rows:
+            name = "nominal" if row["seed"] is None else f"seed {row['seed']}"
+            for code in ("code0", "code15"):
+                each = " ".join(f"{v * 1000:5.1f}" for v in row[code])
+                print(f"{name:8s} {code:6s} {each}  set {max(row[code]) * 1000:5.1f}")
+        if args.only_mismatch:
+            continue
         table = static_map(args.out, corner)
         decisions = decision_map(args.out, corner, table)
         with open(os.path.join(args.out, f"map_{corner}.json"), "w") as f:

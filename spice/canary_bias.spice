@@ -1,21 +1,33 @@
-* canary_bias: gate bias of the canary stress loads
+* canary_bias: stress load gate, mirrored from replica pull-ups at a fixed Vsg
 .subckt canary_bias VBN VLOAD CALEN CALENB VDD VSS
 
-* mirror of the bias branch
-XMB PB VBN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* fixed Vsg: a copy of the bias current through 700 kOhm below VDD
+XMB RB VBN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * copy of the bias diode, 0.2 uA
 XME NB CALEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min size enable
-XMPD PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* l=1 for mirror accuracy
-XMPO PB CALEN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min size, turns the mirror off while disabled
-XMPM VLOAD PB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 1:1, 0.2 uA into the load diode
+* min size enable, RB returns to VDD and the replicas go off while disabled
+XR0 VDD R1 VSS sky130_fd_pr__res_high_po_0p35 l=100
+* 7 x 100 kOhm gives Vsg = 0.14 V, which puts code 0 near 0.23 V at tt
+XR1 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XR2 R2 R3 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XR3 R3 R4 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XR4 R4 R5 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XR5 R5 R6 VSS sky130_fd_pr__res_high_po_0p35 l=100
+XR6 R6 RB VSS sky130_fd_pr__res_high_po_0p35 l=100
+
+* replica pull-ups
+XMR0 VLOAD RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* array pull-up size, so the load follows the pull-up over process and temperature
+XMR1 VLOAD RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR2 VLOAD RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR3 VLOAD RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * load diode
-XMD VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=28 l=1 ad=8.1 as=8.1 pd=56.6 ps=56.6
-* 67 times the load's w/l, so each load carries 3 nA in weak inversion
+XMD0 VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* four units against four replicas, each load carries one replica current
+XMD1 VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD2 VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD3 VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMOFF VLOAD CALENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * min size, loads off while disabled
 

@@ -2,8 +2,11 @@
 .subckt canary_one VRAIL VCTRL RST RSTB HOLD VLOAD Q QB VSS
 
 * header, own n-well at VRAIL
-XMH VVDD VCTRL VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* short channel so VCTRL near 0 V reaches the lowest rail, w=2 against mismatch
+XMH0 VVDD VCTRL VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* four pull-up units, so the header follows the replica load over process
+XMH1 VVDD VCTRL VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH2 VVDD VCTRL VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH3 VVDD VCTRL VRAIL VRAIL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bit cell, sizes as in the array
 XMAL BLH RST Q VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

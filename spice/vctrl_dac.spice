@@ -1,41 +1,61 @@
-* vctrl_dac: 4-bit res_high_po string with a transmission-gate tree, taps 0 to 0.27 V
+* vctrl_dac: 4-bit res_high_po string with a transmission-gate tree, taps 0 to 0.39 V
 .subckt vctrl_dac VREF T0 T1 T2 T3 T0B T1B T2B T3B EN ENB VCTRL VDD VSS
 
 * string switch
 XMSW TOP ENB VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * Vsg of 1.2 V when on, the string takes 0.5 uA
 
-* upper resistor, 6 x 310 kOhm
-XRU0 TOP U1 VSS sky130_fd_pr__res_high_po_0p35 l=310
-* 1.86 MOhm drops VREF to the top tap at 0.27 V
-XRU1 U1 U2 VSS sky130_fd_pr__res_high_po_0p35 l=310
-XRU2 U2 U3 VSS sky130_fd_pr__res_high_po_0p35 l=310
-XRU3 U3 U4 VSS sky130_fd_pr__res_high_po_0p35 l=310
-XRU4 U4 U5 VSS sky130_fd_pr__res_high_po_0p35 l=310
-XRU5 U5 P15 VSS sky130_fd_pr__res_high_po_0p35 l=310
+* upper resistor, 6 x 266 kOhm
+XRU0 TOP U1 VSS sky130_fd_pr__res_high_po_0p35 l=266
+* 1.6 MOhm drops VREF to the top tap at 0.39 V, string 0.5 uA
+XRU1 U1 U2 VSS sky130_fd_pr__res_high_po_0p35 l=266
+XRU2 U2 U3 VSS sky130_fd_pr__res_high_po_0p35 l=266
+XRU3 U3 U4 VSS sky130_fd_pr__res_high_po_0p35 l=266
+XRU4 U4 U5 VSS sky130_fd_pr__res_high_po_0p35 l=266
+XRU5 U5 P15 VSS sky130_fd_pr__res_high_po_0p35 l=266
 
-* taps, 18 mV each
-XRS15 P15 P14 VSS sky130_fd_pr__res_high_po_0p35 l=36
-* 36 kOhm at 0.5 uA gives the 18 mV step
-XRS14 P14 P13 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS13 P13 P12 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS12 P12 P11 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS11 P11 P10 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS10 P10 P9 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS9 P9 P8 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS8 P8 P7 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS7 P7 P6 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS6 P6 P5 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS5 P5 P4 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS4 P4 P3 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS3 P3 P2 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS2 P2 P1 VSS sky130_fd_pr__res_high_po_0p35 l=36
-XRS1 P1 VSS VSS sky130_fd_pr__res_high_po_0p35 l=36
+* taps, one 23 kOhm unit is 11.6 mV
+* five units to tap 1 and three to tap 2 skip the low codes, where the failure voltage moves
+* slowly with VCTRL, then two units a code keep every step under 25 mV
+XRS15_0 P15 P15_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS15_1 P15_1 P14 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS14_0 P14 P14_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS14_1 P14_1 P13 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS13_0 P13 P13_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS13_1 P13_1 P12 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS12_0 P12 P12_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS12_1 P12_1 P11 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS11_0 P11 P11_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS11_1 P11_1 P10 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS10_0 P10 P10_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS10_1 P10_1 P9 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS9_0 P9 P9_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS9_1 P9_1 P8 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS8_0 P8 P8_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS8_1 P8_1 P7 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS7_0 P7 P7_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS7_1 P7_1 P6 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS6_0 P6 P6_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS6_1 P6_1 P5 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS5_0 P5 P5_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS5_1 P5_1 P4 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS4_0 P4 P4_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS4_1 P4_1 P3 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS3_0 P3 P3_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS3_1 P3_1 P2 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS2_0 P2 P2_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS2_1 P2_1 P2_2 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS2_2 P2_2 P1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS1_0 P1 P1_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS1_1 P1_1 P1_2 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS1_2 P1_2 P1_3 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS1_3 P1_3 P1_4 VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS1_4 P1_4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=23
 
 * tree, one level a bit
 XN0_0A VSS T0B L1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP0_0A VSS T0 L1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min size, the NMOS passes every tap below 0.3 V
+* min size, the NMOS passes every tap below 0.4 V
 XN0_0B P1 T0 L1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP0_0B P1 T0B L1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN0_1A P2 T0B L1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
