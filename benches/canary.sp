@@ -87,7 +87,7 @@ alter VHOLD dc = $vddv
 alter VHOLDB dc = 0
 
 * failure voltage of every code: VRAIL swept down in HOLD until the first comparator flags.
-* A coarse sweep from 45 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
+* A coarse sweep from 35 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
 * places the flag in it, and a full sweep from 0.95 V is the fallback when the coarse one misses.
 set bad = 0
 set prev = -1
@@ -122,7 +122,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set top = 0.95
   set stop = 0.1
   if $prev > 0
-    let top_v = $prev + 0.045
+    let top_v = $prev + 0.035
     let stop_v = $prev - 0.03
     set top = "$&top_v"
     set stop = "$&stop_v"
@@ -227,7 +227,7 @@ if $lo > 0
   alterparam vlow = $lo
   alterparam vhigh = $hi
   reset
-  tran 5n 20u 0 20n uic
+  tran 5n 20u 0 50n uic
   let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
   let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
   let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
@@ -299,7 +299,7 @@ if $lo > 0
 * code 8, two LSB below failure
   alterparam vlow = $lo2
   reset
-  tran 5n 10u 0 20n uic
+  tran 5n 10u 0 50n uic
   let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
   let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
   let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2

@@ -30,7 +30,46 @@ Canary drift against the array over temperature
 
 At a constant 3 nA load the header's threshold moves the canary's failure voltage by 125 to 140 mV
 between 27 C and 70 C, while the array's worst cell moves by less than 35 mV.
-Not fixed in the first cut. The map and the candidate fix are in ``canary_map.rst``.
+Fix: the load is mirrored from replica pull-ups at a fixed Vsg, and the header is built from
+pull-up units, so the canary moves by -9 to +17 mV between 27 C and the corners (third attempt in
+``canary_map.rst``).
+
+Comparator offset lost at low common mode
+-----------------------------------------
+
+With 0.42/0.15 input devices, the comparator read "hold" for a collapsed canary at fs_hot once
+both canary nodes were below about 0.1 V, so DC sweeps of the canary set at fs_hot found no flag
+at any VCTRL. At fs the fast pfet's Vsg is smaller than the slow nfet mirror's Vgs, and the input
+devices left saturation.
+Fix: the inputs stay at 0.42/0.3.
+
+Comparator chatter read as an early flag
+----------------------------------------
+
+At tt a comparator near its threshold toggled for about 0.15 us and kicked both canary nodes up by
+about 30 mV, which undid its own decision. The canary bench took the first rise of the sum of the
+six flags, which six identical comparators pushed over half the supply, and printed a decision
+time of 0.75 us.
+Fix: the bench takes the highest of the six flags, requires it at FLIP, and times its last rise
+before FLIP.
+
+Slow droop at tt missed HOLD
+----------------------------
+
+With the replica load at 0.23 nA, the high node of a canary one LSB below failure at tt sags at
+about 25 mV/us, and a comparator that flags below 40 mV had not flagged it after 9 us (two LSB
+below: 8.3 us).
+Fix: the comparator mirror is twelve units against one, for an offset of 150 to 195 mV, which
+flags after 5.7 us (one LSB) and 3.6 us (two LSB).
+
+Mismatch sweeps losing the written state
+----------------------------------------
+
+With the kit's mismatch, a DC sweep of the canary set sometimes started with a canary in the
+wrong state, because its nodeset was lost in gmin stepping, and a RESET released within the sweep
+sometimes landed all six canaries on their metastable point.
+Fix: the canary map runs each seed both ways and counts each canary in the sweep that starts with
+it unflagged.
 
 Butterfly lobe reads zero below retention
 -----------------------------------------

@@ -141,20 +141,29 @@ echo "dec {load} {vctrl} {vrail} {kind} $&td"
     return out
 
 
-def set_deck(corner, mismatch, seed):
-    """Whole canary set with its bias and VCTRL string, codes 0 and 15 swept down at 27 C."""
+def set_deck(corner, mismatch, seed, written):
+    """Whole canary set with its bias and VCTRL string, codes 0 and 15 swept down at 27 C.
+
+    With mismatch a DC operating point does not always find the written state: the nodeset can be
+    lost in gmin stepping, and a RESET released within the sweep can land on the metastable point.
+    So each seed runs twice, once from nodesets alone and once with RESET on the first points
+    (written=True), and a canary counts in the sweep that starts with it unflagged.
+    """
     _, vdd, _, _ = CORNERS[corner]
     lines = ["canary set mismatch map"] + kit(corner, mismatch, seed)
     lines += [f".include {ROOT}/spice/{block}.spice" for block in SET_BLOCKS]
     lines += [".option gmin=1e-18 abstol=1e-17", "VDD vdd 0 {vdd}", "VREF vref 0 1.2"]
     for bit in range(4):
         lines += [f"VT{bit} t{bit} 0 0", f"VT{bit}B t{bit}b 0 {{vdd}}"]
-
-    # The first sweep point runs RESET, so every canary starts written whatever its mismatch; the
-    # sweep then carries the written state down, as a nodeset alone does not always.
-    lines += [f"BRST rst 0 V = v(vrail) > 0.955 ? {vdd} : 0", f"BRSTB rstb 0 V = v(vrail) > 0.955 ? 0 : {vdd}",
-              f"BHOLD hold 0 V = v(vrail) > 0.955 ? 0 : {vdd}", f"BHOLDB holdb 0 V = v(vrail) > 0.955 ? {vdd} : 0",
-              "VCAL calen 0 {vdd}", "VCALB calenb 0 0", "VEN en 0 {vdd}", "VENB enb 0 0", "VRAIL vrail 0 0.96",
+    if written:
+        release = "(v(vrail) > 0.9625 ? 1 : 0)"
+        lines += [f"BRST rst 0 V = {vdd} * {release}", f"BRSTB rstb 0 V = {vdd} * (1 - {release})",
+                  f"BHOLD hold 0 V = {vdd} * (1 - {release})", f"BHOLDB holdb 0 V = {vdd} * {release}"]
+        top, first = 0.97, 4
+    else:
+        lines += ["VRST rst 0 0", "VRSTB rstb 0 {vdd}", "VHOLD hold 0 {vdd}", "VHOLDB holdb 0 0"]
+        top, first = 0.95, 0
+    lines += ["VCAL calen 0 {vdd}", "VCALB calenb 0 0", "VEN en 0 {vdd}", "VENB enb 0 0", f"VRAIL vrail 0 {top}",
               "XBIAS vref vbn vdd 0 bias",
               "XDAC vref t0 t1 t2 t3 t0b t1b t2b t3b en enb vctrl vdd 0 vctrl_dac",
               "XSET vrail vctrl vdd 0 vbn rst rstb hold holdb calen calenb f0 f1 f2 f3 f4 f5 canary_set"]
@@ -169,9 +178,9 @@ def set_deck(corner, mismatch, seed):
             lines += [f"alter VT{bit} dc = {level}", f"alter VT{bit}B dc = {vdd - level}"]
 
         # each comparator's own flag, so the set's failure is the highest of the six
-        lines.append("dc VRAIL 0.96 0.1 -0.0025")
+        lines.append(f"dc VRAIL {top} 0.1 -0.0025")
         for k in range(6):
-            lines += ["let vf = -1", f"if v(f{k})[2] < {vdd / 2}",
+            lines += ["let vf = -1", f"if v(f{k})[{first}] < {vdd / 2}",
                       f"  meas dc vf when v(f{k}) = {vdd / 2} rise = 1", "end",
                       f'echo "canary {code} {k} $&vf"']
     lines += [".endc", ".end"]
@@ -183,16 +192,16 @@ def mismatch_map(folder, corner):
     rows = []
     for seed in [None] + SEEDS:
         name = f"set_{corner}_" + ("nominal" if seed is None else f"seed{seed}")
-        out = run(folder, name, set_deck(corner, 0 if seed is None else 1, seed))
         found = {}
-        for line in out.splitlines():
-            m = re.match(r"canary (\d+) (\d) (\S+)", line)
-            if m:
-                found[(int(m[1]), int(m[2]))] = float(m[3])
-        if len(found) != 12 or not all(0.05 < v < 0.95 for v in found.values()):
-            sys.exit(f"{name}: {len(found)} of 12 failure voltages, or a sweep without a flag")
-        rows.append({"seed": seed, "code0": [found[(0, k)] for k in range(6)],
-                     "code15": [found[(15, k)] for k in range(6)]})
+        for written in (False, True):
+            deck = set_deck(corner, 0 if seed is None else 1, seed, written)
+            out = run(folder, name + ("_reset" if written else "_nodeset"), deck)
+            for line in out.splitlines():
+                m = re.match(r"canary (\d+) (\d) (\S+)", line)
+                if m and 0.05 < float(m[3]) < 0.94:
+                    found.setdefault((int(m[1]), int(m[2])), float(m[3]))
+        rows.append({"seed": seed, "code0": [found.get((0, k)) for k in range(6)],
+                     "code15": [found.get((15, k)) for k in range(6)]})
     return rows
 
 
@@ -243,8 +252,9 @@ def main():
         for row in rows:
             name = "nominal" if row["seed"] is None else f"seed {row['seed']}"
             for code in ("code0", "code15"):
-                each = " ".join(f"{v * 1000:5.1f}" for v in row[code])
-                print(f"{name:8s} {code:6s} {each}  set {max(row[code]) * 1000:5.1f}")
+                each = " ".join("missing" if v is None else f"{v * 1000:5.1f}" for v in row[code])
+                worst = "missing" if None in row[code] else f"{max(row[code]) * 1000:5.1f}"
+                print(f"{name:8s} {code:6s} {each}  set {worst}")
         if args.only_mismatch:
             continue
         table = static_map(args.out, corner)

@@ -23,8 +23,8 @@ XMP2 O2 INL TAIL TAIL sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.
 XMN3 O1 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * long channel for matching
 XMN4A O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* twelve units against one flag a high node that has sagged to within about 0.1 V of the low
-* node, so a slow droop at tt is flagged well before the nodes meet
+* twelve units against one flag a high node less than 0.15 to 0.2 V above the low node, so a
+* slow droop at tt is flagged well before the nodes meet
 XMN4B O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN4C O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMN4D O2 O1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
