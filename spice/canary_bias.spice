@@ -1,19 +1,18 @@
 * canary_bias: stress load gate, mirrored from replica pull-ups at a fixed Vsg
 .subckt canary_bias VBN VLOAD CALEN CALENB VDD VSS
 
-* fixed Vsg: a copy of the bias current through 700 kOhm below VDD
+* fixed Vsg: a copy of the bias current through 600 kOhm below VDD
 XMB RB VBN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * copy of the bias diode, 0.2 uA
 XME NB CALEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * min size enable, RB returns to VDD and the replicas go off while disabled
 XR0 VDD R1 VSS sky130_fd_pr__res_high_po_0p35 l=100
-* 7 x 100 kOhm gives Vsg = 0.14 V, which puts code 0 near 0.23 V at tt
+* 6 x 100 kOhm gives Vsg = 0.12 V, low enough that code 0 stays under 0.31 V with mismatch at ff
 XR1 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XR2 R2 R3 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XR3 R3 R4 VSS sky130_fd_pr__res_high_po_0p35 l=100
 XR4 R4 R5 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XR5 R5 R6 VSS sky130_fd_pr__res_high_po_0p35 l=100
-XR6 R6 RB VSS sky130_fd_pr__res_high_po_0p35 l=100
+XR5 R5 RB VSS sky130_fd_pr__res_high_po_0p35 l=100
 
 * replica pull-ups
 XMR0 VLOAD RB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
