@@ -232,12 +232,15 @@ def plot(logs, png):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("corners", nargs="*", choices=sorted(CORNERS))
+    parser.add_argument("corners", nargs="*", help="any of " + ", ".join(sorted(CORNERS)))
     parser.add_argument("--out", default="build/canary_map")
     parser.add_argument("--only-mismatch", action="store_true", help="skip the single-canary load map")
     parser.add_argument("--plot", nargs="+", metavar="LOG", help="canary bench logs to plot, one a corner")
     parser.add_argument("--png", default="doc/canary_map_codes.png")
     args = parser.parse_args()
+    for corner in args.corners:
+        if corner not in CORNERS:
+            parser.error(f"unknown corner {corner}")
     args.out = os.path.abspath(args.out)
     os.makedirs(args.out, exist_ok=True)
     if args.plot:
