@@ -31,7 +31,7 @@ Canary drift against the array over temperature
 At a constant 3 nA load the header's threshold moves the canary's failure voltage by 125 to 140 mV
 between 27 C and 70 C, while the array's worst cell moves by less than 35 mV.
 Fix: the load is mirrored from replica pull-ups at a fixed Vsg, and the header is built from
-pull-up units, so the canary moves by -9 to +17 mV between 27 C and the corners (third attempt in
+pull-up units, so the canary moves by -10 to +22 mV between 27 C and the corners (third attempt in
 ``canary_map.rst``).
 
 Comparator offset lost at low common mode
@@ -58,9 +58,11 @@ Slow droop at tt missed HOLD
 
 With the replica load at 0.23 nA, the high node of a canary one LSB below failure at tt sags at
 about 25 mV/us, and a comparator that flags below 40 mV had not flagged it after 9 us (two LSB
-below: 8.3 us).
+below: 8.3 us, canary bench at tt).
 Fix: the comparator mirror is twelve units against one, for an offset of 150 to 195 mV, which
-flags after 5.7 us (one LSB) and 3.6 us (two LSB).
+flagged the same canary after 5.7 us (one LSB) and 3.6 us (two LSB). With the final load of
+0.16 nA the bench gives 2.9 and 2.05 us, because the lower failure voltages lie closer to the
+comparator's threshold.
 
 Mismatch sweeps losing the written state
 ----------------------------------------
