@@ -94,5 +94,31 @@ In the retention bench at tt, sample 3 read 4 of 512 bits wrong with a held rail
 worst cell of 308 mV at 27 C (schematic, `signoff sim signoff/avertbitloss.toml retention --corner
 tt`). Three are cells of the inverse pattern that still held the first pattern, and one is a cell
 of the first pattern that read back flipped, so the cell's write and read margins under mismatch
-are the likely cause rather than the hold. Not fixed yet: the bit cell needs its write and read
-margins checked over mismatch, and the bit_errors row stays pending.
+seemed the likely cause rather than the hold. The cell margin bench (``cell_margin.rst``) has
+since found wide margins at every corner in three samples of 32 cells (no error, wordline write
+margin at least 385 mV, N-curve read margin at least 315 mV, schematic), so the cell's margins do
+not explain these errors. The errors do not look random either. The four cells are (row, column)
+(5, 10), (5, 14), (10, 14) and (15, 10), each reads the same value in both patterns, and rows 5, 10
+and 15 are exactly the rows whose write and read times fall on multiples of 100 ns, the maximum
+time step of the sequence transient. Not fixed yet: the sequence timing and time step are the next
+suspects, and the bit_errors row stays pending.
+
+Cell margin bench on the whole array too slow
+---------------------------------------------
+
+The first cell margin bench wrote and read all 256 cells of the array through the full periphery.
+Its 4.5 us transient ran past 3.5 CPU minutes without finishing (schematic, tt, stopped), against
+a budget of about one minute a run.
+Fix: the bench holds two columns of 16 rows, with the other 14 cells of each row as wordline load,
+and the periphery generator now writes the wordline and column drivers as subcircuits, so the bench
+instantiates only the drivers it needs.
+
+DC sweeps through a flip point under the sign-off settings
+----------------------------------------------------------
+
+The static margins were first DC sweeps of the wordline and of the forced storage node. Plain
+ngspice ran them in about 2 s, but under the front-end settings of a signoff run
+(``ngbehavior=hsa``) the sweep fell back to gmin stepping at most points once the cells began to
+flip, and one run had not finished after 3 minutes.
+Fix: the wordline and the storage nodes are ramped in a 200 ns transient instead. The ramp gives
+the same N-curve margin within 1 mV and a wordline margin about 30 mV lower at tt.

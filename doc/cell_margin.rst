@@ -1,0 +1,132 @@
+Bit cell write and read margins
+==============================
+
+The array cell (``spice/sram_cell.spice``) is a 6T cell at logic rules. Its devices are:
+
+=============  ==================  ======  ======
+device         role                w (um)  l (um)
+=============  ==================  ======  ======
+XMAL, XMAR     access              0.42    0.15
+XMNL, XMNR     pull-down           0.64    0.15
+XMPL, XMPR     pull-up             0.42    0.15
+=============  ==================  ======  ======
+
+The cell ratio (pull-down against access) is 1.5, and the pull-up is as small as the rules
+allow so that the access device wins a write. We checked these sizes against the kit's mismatch
+at every corner with the periphery's own timing and drive, and they stay as they are.
+
+The testbench
+-------------
+
+``benches/cell_margin.sp`` holds columns 0 and 1 of the array, 16 rows each, so every bitline
+carries the 16 cells of a real column. Each wordline carries its two cells plus a capacitor for
+the other 14 (0.76 fF a cell, the charge that one cell's access gates take when the wordline
+rises to 1.8 V at tt) and the array generator's wire estimates. The wordline drivers (buf_2) and
+bitline drivers (ebufn_2) are the periphery's own subcircuits from ``benches/periphery.spice`` on
+the corner's VDD, and the array supply comes from VDD through act_sw as in active mode. Every cell
+is its own instance, so each one draws its own mismatch. A run is one mismatch sample of 32 cells.
+
+The periphery inputs follow the retention bench's timing, with 1 ns edges through 100 Ohm:
+
+==========  ===========================================================================
+operation   timing from the start of the operation
+==========  ===========================================================================
+write       data on the bitline drivers at 0 ns, wordline input up at 10 ns and down at
+            40 ns, data released at 50 ns, next operation at 60 ns
+read        bitlines precharged through the drivers from 0 ns, drivers released at 20 ns,
+            wordline input up at 25 ns and down at 60 ns, strobe at 55 ns, next at 80 ns
+==========  ===========================================================================
+
+The cells start in a checkerboard. Each row in turn is written with the inverse pattern, read,
+written back and read again, so every cell is written 0 to 1 and 1 to 0 and read in both states
+(4.5 us in all). Before that transient, two static measurements are made on the same cells with
+the drivers released and the wordlines and bitlines forced through 1 Ohm:
+
+* Write margin. Both bitlines are set for the write that flips each cell, and every wordline
+  ramps from 0 V to VDD in 200 ns. The margin is VDD less the wordline level at which the
+  storage nodes cross. We use a slow ramp rather than a DC sweep (see the failures page), and
+  the ramp reads about 30 mV low at tt, which errs on the safe side.
+* Read margin. With the wordline and both bitlines at VDD, each storage node is forced from
+  0 V to VDD through 10 Ohm in 200 ns (the N-curve). The node holds at its read level A until
+  the trip point B, where the cell flips. The N-curve margin is B less A. The trip margin is
+  B less the highest level that the low node reaches in the transient read, where the bitline
+  falls and the disturbance is smaller than with the bitlines held.
+
+The figures are the worst over the 32 cells:
+
+=======================  ==================================================================
+figure                   meaning
+=======================  ==================================================================
+write_errors             writes after which the cell does not hold the new state
+read_errors              reads that flip a cell or give less than 0.1 V of bitline split
+write_time_max_ns        slowest write, from the wordline input edge to the nodes crossing
+write_wl_margin_mv       smallest static wordline margin of a write
+read_snm_min_mv          smallest N-curve read margin
+read_trip_margin_mv      smallest trip point less transient read level
+read_bump_max_mv         highest low-node level in a transient read
+read_split_min_mv        smallest bitline split at the strobe
+=======================  ==================================================================
+
+A run takes 1.5 to 2 minutes of one core, of which 15 s is netlist expansion. The whole 16 x 16 array
+would have tested 256 cells a run, but its transient alone ran past 3.5 CPU minutes.
+
+Results
+-------
+
+Schematic figures, three mismatch samples at every corner, from
+``signoff sim signoff/avertbitloss.toml cell_margin --corner CORNER --samples 3``.
+No run gave a write error or a read error.
+
+=======  ======  ===============  ====================  ===================  ================  ==============  ==========
+corner   sample  write time (ns)  WL write margin (mV)  N-curve margin (mV)  trip margin (mV)  read bump (mV)  errors w/r
+=======  ======  ===============  ====================  ===================  ================  ==============  ==========
+tt       1       0.35             555                   481                  613               156             0/0
+tt       2       0.43             525                   507                  613               148             0/0
+tt       3       0.35             561                   490                  623               153             0/0
+ss_cold  1       0.74             411                   486                  533               159             0/0
+ss_cold  2       0.68             385                   508                  555               150             0/0
+ss_cold  3       0.72             414                   493                  551               155             0/0
+ff_hot   1       0.14             702                   444                  612               172             0/0
+ff_hot   2       0.01             669                   464                  630               160             0/0
+ff_hot   3       0.04             703                   453                  636               156             0/0
+sf_hot   1       0.20             612                   315                  440               158             0/0
+sf_hot   2       0.21             583                   342                  457               155             0/0
+sf_hot   3       0.36             617                   324                  464               155             0/0
+fs_hot   1       0.42             483                   607                  735               179             0/0
+fs_hot   2       0.42             448                   625                  738               176             0/0
+fs_hot   3       0.42             479                   614                  731               186             0/0
+=======  ======  ===============  ====================  ===================  ================  ==============  ==========
+
+The write is far from failing: the slowest cell crosses within 0.8 ns of the wordline
+input edge, against a 30 ns pulse, and the static wordline margin is at least 385 mV (ss_cold). The
+bitlines of a 16-row column are small, and by the strobe the read cell has pulled the low one to
+0 V (split of 1.64 to 1.81 V). As the bitline falls, the low node comes down again, so its
+highest level in the transient (at most 186 mV) is below the static read level, and the trip
+margin is larger than the N-curve margin.
+
+Over the 96 cells of a corner the per-cell spread (one sigma) is 50 to 60 mV for the wordline
+margin and 45 to 130 mV for the N-curve margin, the widest at sf_hot. Extended to 3.2 sigma, about
+the worst of the 768 cells in three samples of the array, the wordline margin stays above 340 mV
+at every corner. The N-curve margin at sf_hot falls to about 120 mV (mean 547 mV), so the read still
+holds there, but this is the corner to watch if the cell or the read timing ever changes.
+
+The limits are the project's own rows ``cell_write_errors``, ``cell_read_errors`` (both 0),
+``cell_write_time`` (at most 10 ns), ``cell_write_margin`` (at least 300 mV) and
+``cell_read_margin`` (at least 200 mV), with the reasons beside them in the configuration.
+
+Retention voltage
+-----------------
+
+Because the cell is unchanged, so is its retention voltage. We measured it with a small deck of
+our own, outside the repository. It places the cell under the same kit header as a signoff run,
+with the access gates and bitlines at 0 V, and forces each storage node from 0 V to the supply in
+40 steps at supplies 10 mV apart. ``python3 -m avertbitloss.butterfly`` then finds where the
+smaller lobe closes. At tt and 27 C the nominal cell retains at 186 mV, and the worst of 256 cells
+with the mismatch of seed 1 retains at 301 mV (schematic). With 10 steps a sweep the nominal
+figure reads 168 mV, so the step count matters at the 10 mV level.
+
+What was not run
+----------------
+
+The bench covers 96 cells a corner, not the 256 of the array, and it runs on the schematic with
+wordline and bitline wires as capacitors only. The retention bench was not rerun.
