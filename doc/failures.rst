@@ -99,8 +99,8 @@ since found wide margins at every corner in three samples of 32 cells (no error,
 margin at least 385 mV, N-curve read margin at least 315 mV, schematic), so the cell's margins do
 not explain these errors. The errors do not look random either. The four cells are (row, column)
 (5, 10), (5, 14), (10, 14) and (15, 10), each reads the same value in both patterns, and rows 5, 10
-and 15 are exactly the rows whose write and read times fall on multiples of 100 ns, the maximum
-time step of the sequence transient. Not fixed yet: the sequence timing and time step are the next
+and 15 are, with row 0, the rows whose write and read times fall on multiples of 100 ns, the
+maximum time step of the sequence transient. Not fixed yet: the sequence timing and time step are the next
 suspects, and the bit_errors row stays pending.
 
 Cell margin bench on the whole array too slow
