@@ -2,10 +2,11 @@
 CONFIG := signoff/avertbitloss.toml
 CORNER ?= tt
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists test retention canary ldo signoff clean canary-map
+.PHONY: all netlists layout test retention canary ldo signoff clean canary-map
 
-all: netlists cosim
+all: netlists cosim layout
 
 include mk/*.mk
 
@@ -19,6 +20,13 @@ spice/rail_dac.spice: scripts/gen_rail_dac.py
 
 benches/periphery.spice: scripts/gen_periphery.py
 	$(PYTHON) scripts/gen_periphery.py $@
+
+# drawn canary set
+layout: build/gds/canary_set.gds
+
+build/gds/canary_set.gds: scripts/canary_layout.py
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) scripts/canary_layout.py $@
 
 # one bench at one corner, while designing
 retention: all

@@ -26,7 +26,7 @@ STUB = 0.23                 # met1 stub over an mcon
 TRACK = 0.28                # met2 track over a via or via2
 TRACK_PITCH = 0.46
 LINK = 0.34                 # met3 link between channels, holds a via2
-DEVICE_GAP = 0.6
+DEVICE_GAP = 0.45
 RES_WIDTH = 0.35            # res_high_po_0p35
 RES_HEAD = 2.08             # contact head of a poly resistor
 RES_PITCH = 1.6
@@ -86,7 +86,7 @@ class Row:
         c = self.canvas
         assert len(strips) == len(gates) + 1
         if kind == "p" and self.wells and self.wells[-1][2] != well:
-            self.x = max(self.x, self.wells[-1][1] + WELL_GAP - 0.45 + WELL)
+            self.x = max(self.x, self.wells[-1][1] + WELL_GAP - 0.45 + WELL + 0.05)
         x0 = self.x + 0.45
         y0, y1 = self.y, self.y + w
         bars = list(dict.fromkeys(net for net, _ in gates))
@@ -134,9 +134,13 @@ class Row:
         self.top = max(self.top, y1 + ENDCAP)
         self.x = x1 + 0.30 + DEVICE_GAP
 
-    def well_tap(self, net):
-        """N-well tap closing the current well."""
+    def well_tap(self, net, first=False):
+        """N-well tap closing the current well, or opening a new one."""
         c = self.canvas
+        if first and self.wells and self.wells[-1][2] != net:
+            self.x = max(self.x, self.wells[-1][1] + WELL_GAP + WELL + 0.05)
+        elif first:
+            self.x += WELL
         x0, x1 = self.x, self.x + 0.47
         y0, y1 = self.y, self.y + 0.42
         c.rect("tap", x0, y0, x1, y1)
@@ -145,6 +149,13 @@ class Row:
         c.square("licon", centre, (y0 + y1) / 2, CONTACT)
         c.rect("li", centre - CONTACT / 2, y0 - 0.03, centre + CONTACT / 2, y1 + 0.03)
         self._pin(centre, net, (y0 + y1) / 2)
+        if first:
+            if self.wells and self.wells[-1][2] == net and self.wells[-1][1] > x0 - WELL - WELL_GAP:
+                self.wells[-1][1] = x1 + WELL
+            else:
+                self.wells.append([x0 - WELL, x1 + WELL, net])
+            self.x = x1 + 0.15
+            return
         assert self.wells[-1][2] == net
         self.wells[-1][1] = x1 + WELL
         self.x = x1 + WELL + DEVICE_GAP
@@ -242,10 +253,12 @@ class Channel:
             self.tracks[net] = (self.top - 0.4 - index * TRACK_PITCH, left, right)
         return self.top - 0.4 - len(busy) * TRACK_PITCH
 
-    def draw(self, labels):
+    def draw(self, labels, narrow=()):
+        """Tracks of the nets in narrow are of minimum width between their vias."""
         c = self.canvas
         for net, (ty, left, right) in self.tracks.items():
-            c.rect("met2", left, ty - TRACK / 2, right, ty + TRACK / 2)
+            half = 0.07 if net in narrow else TRACK / 2
+            c.rect("met2", left, ty - half, right, ty + half)
             if net in labels:
                 c.label((left + right) / 2, ty, net)
                 c.rect("met2_pin", left, ty - TRACK / 2, right, ty + TRACK / 2)
@@ -253,6 +266,7 @@ class Channel:
             ty = self.tracks[net][0]
             c.rect("met1", x - STUB / 2, min(y - 0.145, ty - 0.16), x + STUB / 2, max(y + 0.145, ty + 0.16))
             c.rect("met1", x - 0.13, ty - 0.16, x + 0.13, ty + 0.16)
+            c.rect("met2", x - 0.16, ty - TRACK / 2, x + 0.16, ty + TRACK / 2)
             c.square("via", x, ty, 0.15)
 
 
@@ -284,19 +298,19 @@ def canary(row, index, zero=False, dummy=False):
             return f"XK{index}/{net}"
         return net
     p, ln = 0.42, 0.15
-    row.stack("p", p, [(n("VCTRL"), ln)] * 4 + [(n("RSTB"), ln)],
-              [n("VRAIL"), n("VVDD"), n("VRAIL"), n("VVDD"), n("VRAIL"), n("Q")], well=n("VRAIL"))
-    row.well_tap(n("VRAIL"))
+    row.well_tap(n("VRAIL"), first=True)
+    row.stack("p", p, [(n("VCTRL"), ln)] * 4, [n("VRAIL"), n("VVDD")] * 2 + [n("VRAIL")], well=n("VRAIL"))
+    row.stack("p", p, [(n("RSTB"), ln)], [n("VRAIL"), n("Q")], well=n("VRAIL"))
+    row.well_tap(n("VVDD"), first=True)
     row.stack("p", p, [(n("QB"), ln), (n("Q"), ln)], [n("Q"), n("VVDD"), n("QB")], well=n("VVDD"))
-    row.well_tap(n("VVDD"))
     row.stack("n", 0.64, [(n("QB"), ln), (n("Q"), ln)], [n("Q"), n("VSS"), n("QB")])
     row.stack("n", p, [(n("VLOAD"), 1.0)] * 2, [n("Q"), n("NLD"), n("QB")])
-    row.stack("n", p, [(n("HOLD"), ln)], [n("NLD"), n("VSS")])
     row.stack("n", p, [(n("RST"), ln)] * 3, [n("Q"), n("BLH"), n("VRAIL"), n("VVDD")])
     row.stack("n", p, [(n("RST"), ln), (n("RSTB"), ln)], [n("QB"), n("VSS"), n("BLH")])
     # comparator inputs, the high node on the first, own well at the tail
     row.stack("p", p, [(n("Q"), 0.3), (n("QB"), 0.3)], [n("O1"), n("TAIL"), n("O2")], well=n("TAIL"))
     row.well_tap(n("TAIL"))
+    row.stack("n", p, [(n("HOLD"), ln)], [n("NLD"), n("VSS")])
 
 
 def replica(row):
@@ -380,7 +394,7 @@ def build(path):
     # rows and channels from the top down
     pins_upper = []
     place(top, upper, 0.0, pins_upper)
-    first = Channel(canvas, -1.3, pins_upper)
+    first = Channel(canvas, -0.9, pins_upper)
     # global nets link left of every device, a comparator's inner nets beside its input pair
     links = {net: -2.0 - k * 0.8 for k, net in enumerate(["VSS", "VDD", "CALENB", "XBIAS/RB"])}
     for index in range(6):
@@ -400,7 +414,7 @@ def build(path):
     second.pins += res_pins
     second.tracks.clear()
     second.assign([(net, x) for net, x in links.items()])
-    first.draw(PORTS)
+    first.draw(PORTS, storage)
     second.draw(PORTS)
     if "--tracks" in sys.argv:
         for name, channel in (("first", first), ("second", second)):

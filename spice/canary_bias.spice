@@ -30,6 +30,4 @@ XMD3 VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 XMOFF VLOAD CALENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * min size, loads off while disabled
 
-* wiring
-CW VLOAD VSS 20f
 .ends canary_bias

@@ -40,8 +40,4 @@ XMLE QB VLOAD NLD VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 XMLS NLD HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * min size switch, on only in HOLD
 
-* wiring
-CQ Q VSS 0.3f
-CQB QB VSS 0.3f
-CVVDD VVDD VSS 0.2f
 .ends canary_one

@@ -20,8 +20,4 @@ XK3 QB3 Q3 VBN CALEN CALENB FAIL3 VDD VSS comparator
 XK4 QB4 Q4 VBN CALEN CALENB FAIL4 VDD VSS comparator
 XK5 QB5 Q5 VBN CALEN CALENB FAIL5 VDD VSS comparator
 
-* wiring
-CVCTRL VCTRL VSS 30f
-CVLOAD VLOAD VSS 30f
-CVRAIL VRAIL VSS 30f
 .ends canary_set

@@ -57,7 +57,4 @@ XMP8 FAIL O4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 XMN8 FAIL O4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * min size
 
-* wiring
-CO3 O3 VSS 0.5f
-CFAIL FAIL VSS 2f
 .ends comparator
