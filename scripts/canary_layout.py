@@ -192,7 +192,6 @@ def resistors(canvas, x, y, length, count, nets):
         cy = y + k * RES_PITCH
         c.rect("poly", left, cy - RES_WIDTH / 2, right, cy + RES_WIDTH / 2)
         c.rect("polyres", left + RES_HEAD, cy - RES_WIDTH / 2, right - RES_HEAD, cy + RES_WIDTH / 2)
-        c.rect("rpm", left - 0.2, cy - 0.635, right + 0.2, cy + 0.635)
         c.rect("npc", left - 0.095, cy - 0.27, right + 0.095, cy + 0.27)
         c.rect("psdm", left - 0.775, cy - 0.95, right + 0.775, cy + 0.95)
         for head in (left, right - RES_HEAD):
@@ -205,6 +204,8 @@ def resistors(canvas, x, y, length, count, nets):
         if k + 1 < count:
             joint = right - 1.0 if k % 2 == 0 else left + 1.0
             c.rect("met1", joint - 0.125, cy, joint + 0.125, cy + RES_PITCH)
+    # one resist implant over the whole bank, since two would have to stand 0.84 apart
+    c.rect("rpm", left - 0.2, ends[0] - 0.635, right + 0.2, ends[-1] + 0.635)
     # the first end leaves sideways, clear of the other heads
     c.rect("met1", left - 1.2, ends[0] - 0.125, left + 1.0, ends[0] + 0.125)
     last = right - 1.0 if (count - 1) % 2 == 0 else left + 1.0
