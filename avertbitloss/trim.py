@@ -1,7 +1,7 @@
 """Trim code of the canary set at test, from its flags at the target rail."""
 
 CODES = 16
-MARGIN_V = 0.060
+MARGIN_V = 0.070
 
 
 class TrimError(Exception):
@@ -32,3 +32,27 @@ def choose_trim(fails):
         if failed:
             return code, True
     return CODES - 1, False
+
+
+def search_trim(fails_at):
+    """Lowest failing code by bisection, asking fails_at(code) four or five times.
+
+    The failure voltage rises with the code, so the flags at the target rail are
+    False up to some code and True from there on. Returns the same pair as
+    choose_trim, and the codes tried in order.
+    """
+    low, high = 0, CODES
+    tried = []
+    while low < high:
+        code = (low + high) // 2
+        failed = fails_at(code)
+        if not isinstance(failed, bool):
+            raise TrimError(f"flag of code {code} is {failed!r}, not a boolean")
+        tried.append(code)
+        if failed:
+            high = code
+        else:
+            low = code + 1
+    if low == CODES:
+        return (CODES - 1, False), tried
+    return (low, True), tried

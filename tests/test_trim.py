@@ -1,6 +1,6 @@
 import pytest
 
-from avertbitloss.trim import TrimError, choose_trim, target_rail
+from avertbitloss.trim import CODES, TrimError, choose_trim, search_trim, target_rail
 
 
 def flags(first_failing):
@@ -29,8 +29,8 @@ def test_lowest_not_highest():
 
 
 def test_target_above_the_cell():
-    # 60 mV above, not below, and in volts
-    assert target_rail(0.290) == pytest.approx(0.350)
+    # 70 mV above, not below, and in volts
+    assert target_rail(0.290) == pytest.approx(0.360)
     assert target_rail(0.100, margin=0.025) == pytest.approx(0.125)
 
 
@@ -45,3 +45,30 @@ def test_garbled_input_fails():
         target_rail(0.0)
     with pytest.raises(TrimError):
         target_rail("0.2")
+
+
+# Bisection
+
+@pytest.mark.parametrize("first_failing", range(CODES + 1))
+def test_search_agrees_with_the_sweep(first_failing):
+    table = flags(first_failing)
+    result, tried = search_trim(lambda code: table[code])
+    assert result == choose_trim(table)
+    assert len(tried) in (4, 5)
+    assert len(set(tried)) == len(tried)
+
+
+def test_search_starts_in_the_middle():
+    _, tried = search_trim(lambda code: code >= 6)
+    assert tried == [8, 4, 6, 5]
+
+
+def test_search_without_failure_reports_unreached():
+    result, tried = search_trim(lambda code: False)
+    assert result == (CODES - 1, False)
+    assert tried[-1] == CODES - 1
+
+
+def test_search_rejects_a_non_boolean_flag():
+    with pytest.raises(TrimError):
+        search_trim(lambda code: 1)
