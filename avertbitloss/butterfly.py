@@ -139,6 +139,34 @@ def read_butterflies(directory):
     return butterflies
 
 
+def split_sweep(rows, supplies, points):
+    """Butterfly tables of one sweep that steps every cell through several supplies.
+
+    Each row holds the forced voltage, the supply, the QB of every cell and then the Q of
+    every cell. Each supply takes 2 * points + 2 rows: Q forced from 0 to the supply,
+    then QB forced the same way. Returns {millivolts: (q_rows, qb_rows)}, each row the
+    forced voltage followed by the other node of every cell, as in q_<mV>.dat and
+    qb_<mV>.dat.
+    """
+    length = 2 * points + 2
+    if len(rows) != len(supplies) * length:
+        raise ButterflyError(f"sweep has {len(rows)} points, {len(supplies) * length} expected")
+    width = len(rows[0]) if rows else 0
+    if width < 4 or (width - 2) % 2:
+        raise ButterflyError(f"sweep rows of {width} values hold no cell pairs")
+    cells = (width - 2) // 2
+    tables = {}
+    for index, supply in enumerate(supplies):
+        block = rows[index * length:(index + 1) * length]
+        for row in block:
+            if abs(row[1] - supply) > 1e-4:
+                raise ButterflyError(f"sweep row at {row[1]:.4f} V where {supply:.4f} V was expected")
+        q_rows = [[row[0]] + list(row[2:2 + cells]) for row in block[:points + 1]]
+        qb_rows = [[row[0]] + list(row[2 + cells:]) for row in block[points + 1:]]
+        tables[int(round(supply * 1000))] = (q_rows, qb_rows)
+    return tables
+
+
 # Lobe sizes
 
 def lobe_sizes(butterfly):

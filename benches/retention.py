@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import subprocess
 import sys
 import time
@@ -12,7 +13,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from avertbitloss import butterfly  # noqa: E402
-from avertbitloss.trim import choose_trim, target_rail  # noqa: E402
+from avertbitloss.trim import search_trim, target_rail  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -20,20 +21,32 @@ CELLS = [(r, c) for r in range(ROWS) for c in range(COLUMNS)]
 EDGE = 1e-9
 PERIOD = 1e-6
 
-# butterfly grids: a coarse pass down from the top finds the worst cell, a fine pass measures it
+# Butterfly grids. One DC analysis sweeps every cell over a set of supplies: a coarse set
+# finds each cell's bracket, a fine set at 10 mV measures the worst cell.
 COARSE_TOP = 0.58
-COARSE_TOP_HOT = 0.70
-COARSE_BOTTOM = 0.10
+COARSE_BOTTOM = 0.16
 COARSE_STEP = 0.06
-COARSE_POINTS = 6
+COARSE_POINTS = 4
+CORNER_BELOW = 0.12
+CORNER_ABOVE = 0.18
 FINE_STEP = 0.010
 FINE_POINTS = 10
+FINE_SUPPLIES = 6
+SUPPLY_FLOOR = 0.04
+SUPPLY_CEILING = 1.0
 
-# Bench resistors are open in the transient. The storage nodes are forced through 1 kOhm,
-# because a stiffer force leaves Newton chasing attoamperes through it under abstol.
+# Bench forcing is open in the transient. Storage nodes are forced through 1 mS, because a
+# stiffer force leaves Newton chasing attoamperes through it under abstol.
 OPEN = "1e18"
 STIFF = "10"
-NODE_FORCE = "1000"
+NODE_SIEMENS = 1e-3
+
+# Options of each analysis. The shunt of 1e15 Ohm on every node puts under a femtoampere on
+# nodes that carry picoamperes at ss and 0 C, and it spares Newton the nearly floating nodes.
+# The leakage step runs without it, and only the transient relaxes abstol.
+LEAKAGE_OPTIONS = "option rshunt=1e30 abstol=1e-17 bypass=0"
+DC_OPTIONS = "option rshunt=1e15 abstol=1e-17 bypass=0"
+TRAN_OPTIONS = "option rshunt=1e15 abstol=1e-12 bypass=1"
 
 # timeline, seconds
 T_RESET_END = 2e-6
@@ -57,8 +70,13 @@ PARENTS = ("spice/sram_array.spice", "spice/canary_set.spice", "spice/avertbitlo
 
 CANARY_FORCE = ["rfcal", "rfcalb", "rfhold", "rfholdb", "rfrst", "rfrstb", "rfrail"]
 ARRAY_FORCE = ["rfarray", "rfactg", "rfhen", "rfhenb"]
-Q_FORCE = [f"rq{r}_{c}" for r, c in CELLS]
-QB_FORCE = [f"rqb{r}_{c}" for r, c in CELLS]
+Q_NODES = [f"v(xarr.xr{r}c{c}.q)" for r, c in CELLS]
+QB_NODES = [f"v(xarr.xr{r}c{c}.qb)" for r, c in CELLS]
+
+# modes of the cell forcing
+MODE_OPEN = 0
+MODE_BUTTERFLY = 1
+MODE_PATTERN = 2
 
 
 class BenchError(Exception):
@@ -139,6 +157,41 @@ class Periphery:
 
 # Netlist
 
+def butterfly_schedule():
+    """Sources that step every cell through its butterflies in one DC sweep of vbfx.
+
+    Each supply takes 2P + 2 points: Q forced from 0 to the supply (P + 1 points), then QB
+    forced from 0 to the supply with Q released. The hand-over keeps the cell in the state
+    it already holds, so Newton follows one branch and never restarts. The next supply
+    starts with Q forced at 0 while QB is released high. In the pattern mode every cell
+    has its low node held at 0 V, which gives the DC tests a known array state.
+    """
+    length = "(2*v(bf_points) + 2)"
+    return [
+        "Vbfx bf_x 0 0",
+        f"Vbfmode bf_mode 0 {MODE_OPEN}",
+        "Vbfpoints bf_points 0 10",
+        "Vbfbase bf_base 0 0.3",
+        "Vbfstep bf_step 0 0.01",
+        "Vlevel array_level 0 1.8",
+        "Bbfindex bf_index 0 V = floor(v(bf_x) + 0.5)",
+        f"Bbfk bf_k 0 V = floor((v(bf_index) + 0.5) / {length})",
+        f"Bbfu bf_u 0 V = v(bf_index) - {length} * v(bf_k)",
+        "Bbfsupply bf_supply 0 V = v(bf_base) + v(bf_step) * v(bf_k)",
+        "Bbfside bf_qside 0 V = v(bf_u) < v(bf_points) + 0.5 ? 1 : 0",
+        "Bbfforce bf_force 0 V = (v(bf_qside) > 0.5 ? v(bf_u) : v(bf_u) - v(bf_points) - 1)"
+        " / v(bf_points) * v(bf_supply)",
+        "Bbfbutterfly bf_butterfly 0 V = abs(v(bf_mode) - 1) < 0.5 ? 1 : 0",
+        "Bbfpattern bf_pattern 0 V = abs(v(bf_mode) - 2) < 0.5 ? 1 : 0",
+        "Bbftarget bf_target 0 V = v(bf_butterfly) * v(bf_force)",
+        "Bfarray force_array 0 V = v(bf_butterfly) > 0.5 ? v(bf_supply) : v(array_level)",
+        f"Bbfgqa bf_gq_a 0 V = {NODE_SIEMENS} * (v(bf_butterfly) * v(bf_qside) + v(bf_pattern))",
+        f"Bbfgqb bf_gq_b 0 V = {NODE_SIEMENS} * v(bf_butterfly) * v(bf_qside)",
+        f"Bbfgqba bf_gqb_a 0 V = {NODE_SIEMENS} * v(bf_butterfly) * (1 - v(bf_qside))",
+        f"Bbfgqbb bf_gqb_b 0 V = {NODE_SIEMENS} * (v(bf_butterfly) * (1 - v(bf_qside)) + v(bf_pattern))",
+    ]
+
+
 def netlist(header, cells, vdd, vref):
     header = re.sub(r"(?m)^\.temp .*$", ".temp 27", header)
     cosim = ROOT / "build" / "cosim" / "controller_cosim.so"
@@ -158,9 +211,14 @@ def netlist(header, cells, vdd, vref):
     lines += [
         f'.model controller_cosim d_cosim simulation="{cosim}"',
         ".option gmin=1e-18 abstol=1e-17 klu",
+        "* Every DC analysis starts from forced bench states, where the plain Newton start never",
+        "* converged, so operating points go straight to gmin stepping, in large steps.",
+        ".option noopiter gminfactor=1000",
         "",
         "* array and IP",
-        f"xarr {word('wl', ROWS)} {word('bl', COLUMNS)} {word('blb', COLUMNS)} varray 0 sram_array",
+        f"xarr {word('wl', ROWS)} {word('bl', COLUMNS)} {word('blb', COLUMNS)} varray_cells 0 sram_array",
+        "* the array's own ammeter, so that leakage excludes the switches on VARRAY",
+        "Vcells varray varray_cells 0",
         "xip vdd 0 vref varray clk rst_n sleep recal trim0 trim1 trim2 trim3",
         "+ ready error code0 code1 code2 code3 code4 code5 array_ok avertbitloss",
         f"xper vddp 0 drvb {word('wli', ROWS)} {word('dbl', COLUMNS)} {word('dblb', COLUMNS)}",
@@ -207,10 +265,9 @@ def netlist(header, cells, vdd, vref):
     step = "(v(phase) - 3*floor(v(phase)/3 + 1e-6))"
     lines += [
         "",
-        "* forcing for the butterflies and the canary test, open in the transient",
+        "* forcing for the butterflies, the canary test and the leakage, open in the transient",
         f"Vfhigh force_high 0 {vdd}",
         "Vflow force_low 0 0",
-        "Vfarray force_array 0 1.8",
         "Vfrail force_rail 0 0.9",
         f"Bfrst force_rst 0 V = {step} < 0.5 ? {vdd} : 0",
         f"Bfrstb force_rstb 0 V = {step} < 0.5 ? 0 : {vdd}",
@@ -225,12 +282,13 @@ def netlist(header, cells, vdd, vref):
         f"Rfholdb force_rst xip.holdb {OPEN}",
         f"Rfrst force_rst xip.rst {OPEN}",
         f"Rfrstb force_rstb xip.rstb {OPEN}",
-        "Vfq force_q 0 0",
     ]
+    lines += butterfly_schedule()
     for r, c in CELLS:
-        lines.append(f"Rq{r}_{c} force_q xarr.xr{r}c{c}.q {OPEN}")
-        lines.append(f"Rqb{r}_{c} force_q xarr.xr{r}c{c}.qb {OPEN}")
-
+        group = "b" if checkerboard(r, c) else "a"
+        for node in ("q", "qb"):
+            cell = f"xarr.xr{r}c{c}.{node}"
+            lines.append(f"B{node}{r}_{c} {cell} 0 I = v(bf_g{node}_{group}) * (v({cell}) - v(bf_target))")
     lines.append("")
     lines.append("* written state")
     for r, c in CELLS:
@@ -262,6 +320,7 @@ class Spice:
             ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=deck.parent, text=True, bufsize=1,
             stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT)
         self.count = 0
+        self.points = 0
         self.seconds = 0.0
         self.command("set wr_singlescale\nset wr_vecnames")
 
@@ -316,67 +375,119 @@ def printed(output, name):
 
 # Butterflies
 
-def butterfly_supply(spice, folder, supply, points):
-    """Every cell's Q and then QB forced from 0 to the supply, written for avertbitloss.butterfly."""
+def write_table(path, names, rows):
+    lines = [" ".join(names)]
+    lines += [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def butterfly_pass(spice, folder, supplies, points):
+    """Butterflies of every cell at equally spaced supplies, one DC analysis for all of them.
+
+    The sweep is split into q_<mV>.dat and qb_<mV>.dat for avertbitloss.butterfly.
+    """
     folder.mkdir(parents=True, exist_ok=True)
-    spice.command(alter_all(ARRAY_FORCE, STIFF) + f"\nalter vfarray dc = {supply:.4f}")
-    millivolts = int(round(supply * 1000))
-    for side, forced, read in (("q", Q_FORCE, "qb"), ("qb", QB_FORCE, "q")):
-        columns = " ".join(f"v(xarr.xr{r}c{c}.{read})" for r, c in CELLS)
-        spice.command(alter_all(forced, NODE_FORCE))
-        step = supply / points
-        spice.command(f"dc vfq 0 {supply + step / 2:.6f} {step:.9g}\n"
-                      f"wrdata {folder}/{side}_{millivolts:04d}.dat {columns}\ndestroy all")
-        spice.command(alter_all(forced, OPEN))
-    spice.command(alter_all(ARRAY_FORCE, OPEN))
+    step = supplies[1] - supplies[0] if len(supplies) > 1 else 0.0
+    length = 2 * points + 2
+    count = len(supplies) * length
+    spice.command("\n".join([
+        DC_OPTIONS,
+        alter_all(ARRAY_FORCE, STIFF),
+        f"alter vbfmode dc = {MODE_BUTTERFLY}",
+        f"alter vbfpoints dc = {points}",
+        f"alter vbfbase dc = {supplies[0]:.4f}",
+        f"alter vbfstep dc = {step:.4f}",
+        "delete all",
+        "save v(bf_force) v(bf_supply) " + " ".join(QB_NODES + Q_NODES),
+    ]))
+    sweep = folder / f"sweep_{int(round(supplies[0] * 1000)):04d}.dat"
+    spice.command(f"dc vbfx 0 {count - 0.75} 1\n"
+                  f"wrdata {sweep} v(bf_force) v(bf_supply) {' '.join(QB_NODES + Q_NODES)}\ndestroy all")
+    spice.points += count
+    spice.command("\n".join([f"alter vbfmode dc = {MODE_OPEN}", alter_all(ARRAY_FORCE, OPEN),
+                              "delete all", "save all"]))
+
+    lines = [line for line in sweep.read_text().splitlines() if line.strip()]
+    rows = [[float(field) for field in line.split()[1:]] for line in lines[1:]]
+    for millivolts, (q_rows, qb_rows) in butterfly.split_sweep(rows, supplies, points).items():
+        write_table(folder / f"q_{millivolts:04d}.dat", ["v-sweep"] + QB_NODES, q_rows)
+        write_table(folder / f"qb_{millivolts:04d}.dat", ["v-sweep"] + Q_NODES, qb_rows)
 
 
-def closed_at(folder, supply):
-    """True when some cell's smaller lobe is closed at this supply of the folder."""
-    for curves in butterfly.read_butterflies(folder).values():
-        for curve in curves:
-            if abs(curve.supply - supply) < 1e-6 and min(butterfly.lobe_sizes(curve)) <= 0:
-                return True
-    return False
+def smaller_lobes(folder):
+    """{cell: (supplies, smaller lobe sizes)} of every cell in the folder."""
+    return {cell: ([curve.supply for curve in curves], [min(butterfly.lobe_sizes(curve)) for curve in curves])
+            for cell, curves in butterfly.read_butterflies(folder).items()}
 
 
-def worst_cell(spice, folder, top=COARSE_TOP):
+def grid(low, high, step):
+    count = int(round((high - low) / step))
+    return [round(low + index * step, 3) for index in range(count + 1)]
+
+
+def worst_cell(spice, folder, low, high):
+    """Worst cell of the array: a coarse pass brackets every cell, a 10 mV pass measures the worst."""
     coarse = folder / "coarse"
-    supply = top
-    butterfly_supply(spice, coarse, supply, COARSE_POINTS)
-    while True:
-        supply = round(supply - COARSE_STEP, 3)
-        if supply < COARSE_BOTTOM:
-            raise BenchError(f"every cell holds at {supply + COARSE_STEP:.2f} V; the butterflies must go lower")
-        butterfly_supply(spice, coarse, supply, COARSE_POINTS)
-        if closed_at(coarse, supply):
+    supplies = grid(low, high, COARSE_STEP)[::-1]
+    butterfly_pass(spice, coarse, supplies, COARSE_POINTS)
+    for attempt in range(4):
+        lobes = smaller_lobes(coarse)
+        tops = [supply for sizes in lobes.values() for supply, size in zip(*sizes) if size <= 0]
+        bottom, top = min(lobes[next(iter(lobes))][0]), max(lobes[next(iter(lobes))][0])
+        if tops and max(tops) >= top - 1e-6:
+            if top + COARSE_STEP > SUPPLY_CEILING:
+                raise BenchError(f"a cell is lost at {top:.2f} V already")
+            more = grid(top + COARSE_STEP, top + 3 * COARSE_STEP, COARSE_STEP)[::-1]
+        elif not tops:
+            if bottom - COARSE_STEP < SUPPLY_FLOOR:
+                raise BenchError(f"every cell holds at {bottom:.2f} V; the butterflies must go lower")
+            more = grid(bottom - 2 * COARSE_STEP, bottom - COARSE_STEP, COARSE_STEP)[::-1]
+        else:
             break
-    if supply + COARSE_STEP > top - 1e-6 and closed_at(coarse, top):
-        raise BenchError(f"a cell is lost at {top} V already")
+        butterfly_pass(spice, coarse, more, COARSE_POINTS)
+    else:
+        raise BenchError("the coarse butterflies bracket no cell")
 
+    # the worst cell's crossing, interpolated between coarse supplies, centres the fine pass
+    estimate = max(butterfly.retention_voltage(supplies, sizes)[0] for supplies, sizes in lobes.values())
+    start = round(FINE_STEP * (int(estimate / FINE_STEP) - 2), 3)
     fine = folder / "fine"
-    steps = int(round(COARSE_STEP / FINE_STEP))
-    for index in range(steps + 1):
-        butterfly_supply(spice, fine, round(supply + index * FINE_STEP, 3), FINE_POINTS)
-    worst = butterfly.worst_cell(butterfly.measure(fine))
-    if worst.below_range:
-        raise BenchError("the worst cell holds below the fine window")
-    return worst
+    butterfly_pass(spice, fine, grid(start, start + (FINE_SUPPLIES - 1) * FINE_STEP, FINE_STEP), FINE_POINTS)
+    for attempt in range(4):
+        lobes = smaller_lobes(fine)
+        supplies = lobes[next(iter(lobes))][0]
+        closed_top = any(sizes[1][-1] <= butterfly.CLOSED_TOLERANCE_V for sizes in lobes.values())
+        if closed_top:
+            top = max(supplies)
+            more = grid(top + FINE_STEP, top + 3 * FINE_STEP, FINE_STEP)
+        else:
+            worst = butterfly.worst_cell(butterfly.measure(fine))
+            if not worst.below_range:
+                return worst
+            bottom = min(supplies)
+            more = grid(bottom - 3 * FINE_STEP, bottom - FINE_STEP, FINE_STEP)
+        butterfly_pass(spice, fine, more, FINE_POINTS)
+    raise BenchError("the fine butterflies do not bracket the worst cell")
 
 
 # Canary test at the target rail
 
-def canary_flags(spice, target, vdd):
-    spice.command(alter_all(CANARY_FORCE, STIFF) + f"\nalter vfrail dc = {target:.4f}")
-    flags = " ".join(f"v(xip.fail{k})" for k in range(6))
-    output = spice.command(f"dc vphase 0 47 1\nlet flagsum = {flags.replace(' ', ' + ')}\n"
-                           + "\n".join(f"print flagsum[{3 * code + 2}]" for code in range(16))
-                           + "\ndestroy all")
-    values = [float(line.split("=")[1]) for line in output if line.strip().startswith("flagsum[")]
-    if len(values) != 16:
-        raise BenchError(f"canary test printed {len(values)} codes of 16")
-    spice.command(alter_all(CANARY_FORCE, OPEN))
-    return [value > vdd / 2 for value in values]
+def canary_fails(spice, code, vdd):
+    """RESET at the target rail, then HOLD twice, at one trim code; True when a canary fails."""
+    flags = " + ".join(f"v(xip.fail{k})" for k in range(6))
+    output = spice.command(f"alter vtrimset dc = {code}\ndc vphase 0 2 1\nlet flagsum = {flags}\n"
+                           "print flagsum[2]\ndestroy all")
+    spice.points += 3
+    return printed(output, "flagsum[2]") > vdd / 2
+
+
+def trim_search(spice, target, vdd):
+    spice.command("\n".join([DC_OPTIONS, alter_all(CANARY_FORCE, STIFF), f"alter vfrail dc = {target:.4f}",
+                              f"alter vbfmode dc = {MODE_PATTERN}"]))
+    (trim, reached), tried = search_trim(lambda code: canary_fails(spice, code, vdd))
+    spice.command("\n".join([alter_all(CANARY_FORCE, OPEN), f"alter vbfmode dc = {MODE_OPEN}",
+                              "alter vtrimset dc = -1"]))
+    return trim, reached, tried
 
 
 # Sequence
@@ -388,8 +499,9 @@ def sequence(spice, periphery, vdd, temp, trim):
     spice.command(f"option temp={temp}\nalter vtrimset dc = {trim}")
     # A shunt of 1e15 Ohm on every node keeps Newton from crawling on the nearly floating
     # nodes of the canaries and switch trees (11 iterations a time point without it, 4 with).
-    # It is below a femtoampere at these rails, and the butterflies run without it.
-    spice.command("save " + " ".join(saves) + f"\noption rshunt=1e15\ntran 20n {T_END} 0 100n uic\noption rshunt=1e30")
+    # It is below a femtoampere at these rails. abstol is 1e-12 here, so that bypass can skip
+    # the idle devices; the sequence measures nothing below a nanoampere.
+    spice.command("delete all\nsave " + " ".join(saves) + f"\n{TRAN_OPTIONS}\ntran 20n {T_END} 0 100n uic\n{DC_OPTIONS}")
 
     half = vdd / 2
     commands = [f"let diff{c} = v(bl{c}) - v(blb{c})" for c in range(COLUMNS)]
@@ -425,21 +537,19 @@ def sequence(spice, periphery, vdd, temp, trim):
     for name in windows:
         figures[f"vmin_{name}"] = printed(output, f"vmin_{name}")
     # the save list of the sequence would otherwise also thin out every later analysis
-    spice.command("destroy all\nsave all")
+    spice.command("destroy all\ndelete all\nsave all")
     return figures
 
 
 def leakage(spice, held):
-    """Array supply current at the held rail and at 1.8 V, each cell's low node held at 0 V."""
-    low_nodes = [f"rq{r}_{c}" if checkerboard(r, c) == 0 else f"rqb{r}_{c}" for r, c in CELLS]
-    spice.command(alter_all(ARRAY_FORCE, STIFF) + "\n" + alter_all(low_nodes, NODE_FORCE)
-                  + "\nalter vfq dc = 0")
-    currents = {}
-    for name, level in (("held", held), ("full", 1.8)):
-        output = spice.command(f"alter vfarray dc = {level:.4f}\nop\nlet leak = -i(vfarray)\nprint leak\ndestroy all")
-        currents[name] = printed(output, "leak")
-    spice.command(alter_all(ARRAY_FORCE, OPEN) + "\n" + alter_all(low_nodes, OPEN))
-    return currents
+    """Current into the array's cells at the held rail and at 1.8 V, each cell's low node held at 0 V."""
+    spice.command("\n".join([LEAKAGE_OPTIONS, alter_all(ARRAY_FORCE, STIFF), f"alter vbfmode dc = {MODE_PATTERN}"]))
+    step = 1.8 - held
+    output = spice.command(f"dc vlevel {held:.4f} {1.8 + step / 4:.4f} {step:.4f}\n"
+                           "let leak = i(vcells)\nprint leak[0]\nprint leak[1]\ndestroy all")
+    spice.points += 2
+    spice.command("\n".join([alter_all(ARRAY_FORCE, OPEN), f"alter vbfmode dc = {MODE_OPEN}"]))
+    return {"held": printed(output, "leak[0]"), "full": printed(output, "leak[1]")}
 
 
 def main():
@@ -456,40 +566,55 @@ def main():
     started = time.time()
     spice = Spice(deck, work / "retention.log")
     profile = {}
+    totals = {"iterations": 0, "timepoints": 0, "points": 0}
 
     def lap(name):
         nonlocal started
         now = time.time()
-        profile[name] = now - started
-        started = now
-        output = spice.command("rusage totiter traniter tranpoints trancuriters totanalysis loadtime")
+        output = spice.command("rusage totiter tranpoints")
         (work / f"rusage_{name}.txt").write_text("\n".join(output) + "\n")
+        # before the first analysis ngspice has no counts to give
+        counts = {"points": spice.points}
+        for key, name in (("iterations", "Total iterations"), ("timepoints", "Transient timepoints")):
+            counts[key] = printed(output, name) if any(name in line for line in output) else 0
+        profile[name] = {"s": now - started}
+        for key, value in counts.items():
+            profile[name][key] = value - totals[key]
+            totals[key] = value
+        started = now
 
     try:
         lap("load")
         # trim at 27 C on this die
-        worst_27 = worst_cell(spice, work / "butterfly_27")
+        worst_27 = worst_cell(spice, work / "butterfly_27", COARSE_BOTTOM, COARSE_TOP)
         lap("butterfly_27")
         target = target_rail(worst_27.vret)
-        fails = canary_flags(spice, target, vdd)
+        trim, reached, tried = trim_search(spice, target, vdd)
         lap("trim")
-        trim, reached = choose_trim(fails)
         print(f"vret_max_27_mv = {worst_27.vret * 1e3:.2f}")
+        print(f"worst_cell_27 = {worst_27.cell}")
         print(f"trim_target_mv = {target * 1e3:.1f}")
         print(f"trim = {trim}")
         print(f"trim_reached = {int(reached)}")
+        print(f"trim_codes_tried = {' '.join(str(code) for code in tried)}")
 
         # calibrate, hold and read back at the corner
         figures = sequence(spice, periphery, vdd, temp, trim)
         lap("sequence")
 
         # butterflies and leakage at the corner, same circuit
-        worst = worst_27 if abs(temp - 27) < 1e-6 else worst_cell(spice, work / "butterfly_corner", COARSE_TOP_HOT)
+        if abs(temp - 27) < 1e-6:
+            worst = worst_27
+        else:
+            low = round(worst_27.vret - CORNER_BELOW, 2)
+            worst = worst_cell(spice, work / "butterfly_corner", low, low + CORNER_BELOW + CORNER_ABOVE)
         lap("butterfly_corner")
         leak = leakage(spice, figures["held"])
         lap("leakage")
     finally:
         spice.close()
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    cpu = sum(item.ru_utime + item.ru_stime for item in usage)
 
     print(f"bit_errors = {figures['errors']}")
     print(f"rail_margin_mv = {(figures['held'] - worst.vret) * 1e3:.2f}")
@@ -505,8 +630,12 @@ def main():
         print(f"varray_min_{name}_mv = {figures[f'vmin_{name}'] * 1e3:.2f}")
     print(f"reuse_cycles = {int((figures['t_ready2'] - T_SLEEP_B) // PERIOD)}")
     print(f"ngspice_wall_s = {spice.seconds:.0f}")
-    for name, seconds in profile.items():
-        print(f"profile_{name}_s = {seconds:.1f}")
+    print(f"cpu_s = {cpu:.0f}")
+    for name, counts in profile.items():
+        print(f"profile_{name}_s = {counts['s']:.1f}")
+        print(f"profile_{name}_dc_points = {counts['points']}")
+        print(f"profile_{name}_iterations = {counts['iterations']:.0f}")
+        print(f"profile_{name}_timepoints = {counts['timepoints']:.0f}")
     return 0
 
 

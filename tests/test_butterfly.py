@@ -13,6 +13,7 @@ from avertbitloss.butterfly import (
     measure,
     read_butterflies,
     retention_voltage,
+    split_sweep,
     worst_cell,
 )
 
@@ -235,6 +236,65 @@ def test_committed_case_reads():
     assert worst_cell(retentions).cell == "xr1c0"
     assert worst_cell(retentions).vret == pytest.approx(0.200, abs=1e-6)
     assert retentions[0].vret == pytest.approx(0.190, abs=1e-6)
+
+
+# One sweep over several supplies
+
+def sweep_rows(cells, supplies_mv, points):
+    """Rows of the bench's butterfly sweep: forced voltage, supply, every QB, every Q."""
+    rows = []
+    for millivolts in supplies_mv:
+        supply = millivolts / 1000.0
+        x = np.linspace(0.0, supply, points + 1)
+        curves = [cell.curves(supply, x) for cell in cells.values()]
+        for index, forced in enumerate(x):
+            rows.append([forced, supply] + [qb[index] for qb, _ in curves] + [forced] * len(cells))
+        for index, forced in enumerate(x):
+            rows.append([forced, supply] + [forced] * len(cells) + [q[index] for _, q in curves])
+    return rows
+
+
+def write_split(directory, cells, tables):
+    directory.mkdir(parents=True, exist_ok=True)
+    for millivolts, (q_rows, qb_rows) in tables.items():
+        for kind, read, rows in (("q", "qb", q_rows), ("qb", "q", qb_rows)):
+            names = ["v-sweep"] + [f"v(xarr.{name}.{read})" for name in cells]
+            lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+            (directory / f"{kind}_{millivolts:04d}.dat").write_text("\n".join(lines) + "\n")
+    return directory
+
+
+def test_split_sweep_gives_the_retention_of_each_cell(tmp_path):
+    cells = {"xr0c1": PwlCell(0.2051), "xr3c2": PwlCell(0.2337)}
+    supplies_mv = [300, 290, 280, 270, 260, 250, 240, 230, 220, 210, 200]
+    tables = split_sweep(sweep_rows(cells, supplies_mv, 400), [mv / 1000 for mv in supplies_mv], 400)
+    assert sorted(tables) == sorted(supplies_mv)
+    by_cell = {item.cell: item for item in measure(write_split(tmp_path, cells, tables))}
+    assert by_cell["xr0c1"].vret == pytest.approx(0.2051, abs=2e-4)
+    assert by_cell["xr3c2"].vret == pytest.approx(0.2337, abs=2e-4)
+
+
+def test_split_sweep_keeps_each_half_on_its_own_side():
+    cells = {"xr0c0": PwlCell(0.2)}
+    tables = split_sweep(sweep_rows(cells, [300], 4), [0.3], 4)
+    q_rows, qb_rows = tables[300]
+    assert [row[0] for row in q_rows] == pytest.approx([0.0, 0.075, 0.15, 0.225, 0.3])
+    assert [row[0] for row in qb_rows] == pytest.approx([0.0, 0.075, 0.15, 0.225, 0.3])
+    assert q_rows[0][1] == pytest.approx(0.3)
+    assert q_rows[-1][1] == pytest.approx(0.0)
+    assert qb_rows[0][1] == pytest.approx(0.3)
+
+
+def test_split_sweep_rejects_a_short_sweep():
+    rows = sweep_rows({"xr0c0": PwlCell(0.2)}, [300, 290], 4)
+    with pytest.raises(ButterflyError, match="points"):
+        split_sweep(rows[:-1], [0.3, 0.29], 4)
+
+
+def test_split_sweep_rejects_a_supply_out_of_place():
+    rows = sweep_rows({"xr0c0": PwlCell(0.2)}, [300, 290], 4)
+    with pytest.raises(ButterflyError, match="expected"):
+        split_sweep(rows, [0.3, 0.28], 4)
 
 
 # Missing and garbled input
