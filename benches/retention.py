@@ -47,6 +47,7 @@ NODE_SIEMENS = 1e-3
 LEAKAGE_OPTIONS = "option rshunt=1e30 abstol=1e-17 bypass=0"
 DC_OPTIONS = "option rshunt=1e15 abstol=1e-17 bypass=0"
 TRAN_OPTIONS = "option rshunt=1e15 abstol=1e-12 bypass=1"
+TRAN_MAX_STEP = "100n"
 
 # timeline, seconds
 T_RESET_END = 2e-6
@@ -430,7 +431,7 @@ def worst_cell(spice, folder, low, high):
     coarse = folder / "coarse"
     supplies = grid(low, high, COARSE_STEP)[::-1]
     butterfly_pass(spice, coarse, supplies, COARSE_POINTS)
-    for attempt in range(4):
+    for _ in range(4):
         lobes = smaller_lobes(coarse)
         tops = [supply for sizes in lobes.values() for supply, size in zip(*sizes) if size <= 0]
         bottom, top = min(lobes[next(iter(lobes))][0]), max(lobes[next(iter(lobes))][0])
@@ -453,7 +454,7 @@ def worst_cell(spice, folder, low, high):
     start = round(FINE_STEP * (int(estimate / FINE_STEP) - 2), 3)
     fine = folder / "fine"
     butterfly_pass(spice, fine, grid(start, start + (FINE_SUPPLIES - 1) * FINE_STEP, FINE_STEP), FINE_POINTS)
-    for attempt in range(4):
+    for _ in range(4):
         lobes = smaller_lobes(fine)
         supplies = lobes[next(iter(lobes))][0]
         closed_top = any(sizes[1][-1] <= butterfly.CLOSED_TOLERANCE_V for sizes in lobes.values())
@@ -501,7 +502,7 @@ def sequence(spice, periphery, vdd, temp, trim):
     # nodes of the canaries and switch trees (11 iterations a time point without it, 4 with).
     # It is below a femtoampere at these rails. abstol is 1e-12 here, so that bypass can skip
     # the idle devices; the sequence measures nothing below a nanoampere.
-    spice.command("delete all\nsave " + " ".join(saves) + f"\n{TRAN_OPTIONS}\ntran 20n {T_END} 0 100n uic\n{DC_OPTIONS}")
+    spice.command("delete all\nsave " + " ".join(saves) + f"\n{TRAN_OPTIONS}\ntran 20n {T_END} 0 {TRAN_MAX_STEP} uic\n{DC_OPTIONS}")
 
     half = vdd / 2
     commands = [f"let diff{c} = v(bl{c}) - v(blb{c})" for c in range(COLUMNS)]
@@ -575,8 +576,8 @@ def main():
         (work / f"rusage_{name}.txt").write_text("\n".join(output) + "\n")
         # before the first analysis ngspice has no counts to give
         counts = {"points": spice.points}
-        for key, name in (("iterations", "Total iterations"), ("timepoints", "Transient timepoints")):
-            counts[key] = printed(output, name) if any(name in line for line in output) else 0
+        for key, label in (("iterations", "Total iterations"), ("timepoints", "Transient timepoints")):
+            counts[key] = printed(output, label) if any(label in line for line in output) else 0
         profile[name] = {"s": now - started}
         for key, value in counts.items():
             profile[name][key] = value - totals[key]
