@@ -41,11 +41,11 @@ OPEN = "1e18"
 STIFF = "10"
 NODE_SIEMENS = 1e-3
 
-# Options of each analysis. The shunt of 1e15 Ohm on every node puts under a femtoampere on
-# nodes that carry picoamperes at ss and 0 C, and it spares Newton the nearly floating nodes.
-# The leakage step runs without it, and only the transient relaxes abstol.
-LEAKAGE_OPTIONS = "option rshunt=1e30 abstol=1e-17 bypass=0"
-DC_OPTIONS = "option rshunt=1e15 abstol=1e-17 bypass=0"
+# Options of each analysis. Only the transient gets the node shunt and a larger abstol. In the DC
+# analyses the shunt saved nothing, and on a die without mismatch it made every butterfly point
+# fall back to gmin stepping.
+DC_OPTIONS = "option rshunt=1e30 abstol=1e-17 bypass=0"
+LEAKAGE_OPTIONS = DC_OPTIONS
 TRAN_OPTIONS = "option rshunt=1e15 abstol=1e-12 bypass=1"
 TRAN_MAX_STEP = "100n"
 
