@@ -41,12 +41,13 @@ OPEN = "1e18"
 STIFF = "10"
 NODE_SIEMENS = 1e-3
 
-# Options of each analysis. Only the transient gets the node shunt and a larger abstol. In the DC
-# analyses the shunt saved nothing, and on a die without mismatch it made every butterfly point
-# fall back to gmin stepping.
+# Options of each analysis. Only the transient gets the node shunt. In the DC analyses the shunt
+# saved nothing, and on a die without mismatch it made every butterfly point fall back to gmin
+# stepping. Bypass with abstol at 1e-12 made the transient a fifth faster but changed the reads
+# of a marginal tt sample (6 bit errors in place of 0), so the transient keeps abstol at 1e-17.
 DC_OPTIONS = "option rshunt=1e30 abstol=1e-17 bypass=0"
 LEAKAGE_OPTIONS = DC_OPTIONS
-TRAN_OPTIONS = "option rshunt=1e15 abstol=1e-12 bypass=1"
+TRAN_OPTIONS = "option rshunt=1e15 abstol=1e-17 bypass=0"
 TRAN_MAX_STEP = "100n"
 
 # timeline, seconds
@@ -500,8 +501,7 @@ def sequence(spice, periphery, vdd, temp, trim):
     spice.command(f"option temp={temp}\nalter vtrimset dc = {trim}")
     # A shunt of 1e15 Ohm on every node keeps Newton from crawling on the nearly floating
     # nodes of the canaries and switch trees (11 iterations a time point without it, 4 with).
-    # It is below a femtoampere at these rails. abstol is 1e-12 here, so that bypass can skip
-    # the idle devices; the sequence measures nothing below a nanoampere.
+    # It is below a femtoampere at these rails.
     spice.command("delete all\nsave " + " ".join(saves) + f"\n{TRAN_OPTIONS}\ntran 20n {T_END} 0 {TRAN_MAX_STEP} uic\n{DC_OPTIONS}")
 
     half = vdd / 2
