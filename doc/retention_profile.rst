@@ -1,0 +1,196 @@
+Retention bench profile
+=======================
+
+The retention bench (``benches/retention.py``) runs one ngspice session in pipe mode, so that
+every step sees the same mismatch draw. It finds the array's worst cell at 27 C from butterfly
+curves, trims the canary set at 27 C, runs the sequence transient at the corner (write, sleep with
+the search, hold 20 us, wake, read, inverse, second sleep, hold 20 us, read), measures the worst
+cell again at the corner's temperature, and last measures the array's leakage. Each step prints its
+wall time, its DC points, its Newton iterations and its transient time points
+(``profile_<step>_s``, ``_dc_points``, ``_iterations``, ``_timepoints``), and leaves the counts of
+ngspice in ``rusage_<step>.txt`` in the run folder. ``cpu_s`` is the CPU time of the bench and its
+ngspice process together.
+
+Every figure on this page is a schematic figure.
+
+How each step runs
+------------------
+
+Butterflies
+~~~~~~~~~~~
+
+One DC analysis steps every cell of the array through its butterflies at a whole set of supplies.
+Bench sources derive the array supply, the forced voltage and two node conductances from one swept
+index. At each supply Q is forced from 0 to the supply through 1 mS, then QB is forced the same way
+with Q released. The hand-over happens in the state the cell already holds (Q high, QB low), and the
+next supply starts with Q forced to 0 and QB released high, so Newton follows one branch from one
+operating point to the end of the sweep. The driver splits the sweep into the ``q_<mV>.dat`` and
+``qb_<mV>.dat`` tables that ``avertbitloss.butterfly`` reads.
+
+The forcing conductances are behavioral current sources whose conductance is a bench voltage. They
+are exactly zero in the transient and carry no current there.
+
+A coarse pass covers 0.16 to 0.58 V in 60 mV steps with 5 points a half-curve. It brackets every
+cell, and its lobe sizes, interpolated between supplies, estimate the worst cell's retention
+voltage to within about 10 mV. A fine pass then covers six supplies at 10 mV with 11 points a
+half-curve, starting 20 to 30 mV below that estimate. These are the supplies and points that the
+old fine pass used, so the worst cell's figure comes from the same curves. When a pass does not
+bracket the worst cell (a cell closed at its top supply, or the worst cell open at its lowest), the
+pass is extended by three supplies, as a nominal die at ss_cold or sf_hot needs (cells near 0.1 V).
+At the corner's temperature the coarse pass spans 120 mV below to 180 mV above the 27 C worst cell.
+
+Trim
+~~~~
+
+The trim target is 70 mV above the worst cell at 27 C. The lowest code whose canary set fails
+there is found by bisection over the 16 codes, in four or five trials (``trim_codes_tried``). Each
+trial is one DC analysis of three points at its code: RESET at the target rail, then HOLD twice. The
+failure voltage rises with the code, so a code that fails at the target is followed by failing
+codes only. The canary bench checks that order (its step_min row).
+
+Sequence
+~~~~~~~~
+
+The sequence transient is unchanged in its stimulus, timing and options: a node shunt of 1e15 Ohm,
+abstol at 1e-17, no bypass. Bypass with abstol at 1e-12 made each Newton iteration about a fifth
+cheaper and left tt sample 1 unchanged, but tt sample 2 then read 6 of 512 bits wrong where the old
+bench read none (same held rail and code). Its cells' read and write margins are that thin, so the
+bench keeps the old options.
+
+Leakage
+~~~~~~~
+
+A 0 V source (``Vcells``) sits between the VARRAY net and the array's supply pin, so the array sits
+behind its own ammeter. The leakage step forces VARRAY through 10 Ohm with both switches held off,
+holds each cell's low node at 0 V through 1 mS, and reads ``i(Vcells)`` at the held rail and at
+1.8 V in one DC analysis. ``leak_ratio`` is their ratio. The forced VARRAY node also carries the
+off current of act_sw and the junctions of both switches, which at the held rail exceeds the array's
+own current, so the old reading of the forcing source's current gave -0.07 to -0.56.
+
+Options of each analysis
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The deck keeps ``.option gmin=1e-18 abstol=1e-17 klu``, and each analysis sets the rest.
+
+=================  ============  =======  ======  ==========================================
+analysis           rshunt (Ohm)  abstol   bypass  reason
+=================  ============  =======  ======  ==========================================
+butterflies, trim  none          1e-17    off     picoamperes in a cell at ss and 0 C
+sequence           1e15          1e-17    off     as before, see above
+leakage            none          1e-17    off     the array's own current
+=================  ============  =======  ======  ==========================================
+
+Operating points skip ngspice's plain Newton start (``noopiter``), which never converged on these
+forced states, and go straight to gmin stepping in steps of 1000 (``gminfactor``). At ff_hot,
+sample 1, a trim trial then took 170 to 330 Newton iterations, against 390 to 780 with the default
+factor of 10.
+
+The node shunt stays out of the DC analyses. In the butterflies of tt sample 1 it changed no
+retention voltage by more than 0.02 mV and saved no iterations, while on the nominal tt die every
+butterfly point failed its Newton start and fell back to gmin stepping (about 165 iterations a
+point, against 12 without the shunt). The trim trials of that die also took about 40 % more
+iterations with it. We did not find out why.
+
+Profile before and after
+------------------------
+
+The "before" run is ``signoff sim signoff/avertbitloss.toml retention --corner tt --samples 3 -j 4``
+on the bench as it was, the "after" run is ``signoff sim signoff/avertbitloss.toml retention
+--corner tt,fs_hot --samples 2 -j 3`` on this bench with bypass and abstol 1e-12 in the transient,
+options that were taken out again after it (see Sequence). Both rows are the run folder ``tt_sample_1``
+(schematic, the same mismatch draw). Wall times are those the bench prints. Each run had one core,
+on a machine shared with other runs, so the times carry some tens of percent of spread.
+
+==============  =========================================  =========================================
+step            before                                     after
+==============  =========================================  =========================================
+load            16.5 s                                     12.1 s
+butterfly_27    801 s, 238 DC points in 26 analyses,       59 s, 212 DC points in 2 analyses,
+                19,479 iterations                          2,782 iterations
+trim            240 s, 48 DC points, 8,114 iterations      28 s, 15 DC points in 5 trials,
+                                                           924 iterations
+sequence        1,141 s, 10,100 time points,               853 s, 10,102 time points,
+                42,485 iterations                          42,696 iterations
+leakage         20 s, 2 operating points, 401 iterations   5 s, 2 DC points, 142 iterations
+ngspice, total  2,218 s                                    955 s (951 s of CPU)
+==============  =========================================  =========================================
+
+Without bypass the sequence costs what it did before, about 1,140 s at tt on this machine, so
+the committed bench takes about 19 CPU minutes at tt, against 37.
+
+The old butterflies ran two DC sweeps a supply, each from its own operating point, and 45 of those
+operating points fell back to gmin stepping. The old trim swept all 16 codes in one analysis, and
+each flip of a canary failed Newton and fell back to gmin stepping, about 170 iterations a point.
+
+At fs_hot (nominal die, same after run) the corner's butterflies add 42 s for 192 DC points, and
+the run took 996 s of CPU.
+
+What the run measures, before and after
+---------------------------------------
+
+tt, sample 1, schematic, the two runs named above.
+
+=====================================  ==========  ==========  ==========================
+figure                                 before      after       resolution
+=====================================  ==========  ==========  ==========================
+worst cell at 27 C (vret_max_27_mv)    305.22 mV   305.22 mV   0.1 mV (10 mV supplies,
+                                                               interpolated)
+worst cell                             xr2c9       xr2c9
+trim target (trim_target_mv)           365.2 mV    375.2 mV    target moved from 60 to
+                                                               70 mV above the worst cell
+trim                                   0           0           one code
+held rail (vrail_held_mv)              442.65 mV   442.64 mV   about 1 mV
+stored code                            12          12          one code
+bit_errors                             0           0
+standby_ua                             2.6196      2.6197
+leak_ratio                             -0.0700     0.2227      now the array's own current
+=====================================  ==========  ==========  ==========================
+
+The trim did not move with its target because at tt every code of the present canary set still
+fails at 0.38 V. The nominal tt die of the same runs gives the same held rail (403.49 mV), code (10)
+and standby current (2.567 uA) before and after, and its worst cell moved from 168.29 to 168.33 mV
+because the fine supplies now lie 10 mV lower.
+
+Convergence at the corners
+--------------------------
+
+In CI the old bench failed at fs_hot in every sample and at ff_hot sample 1 and ss_cold sample 3,
+all in the source stepping of the 27 C butterflies, and two hot runs hit the 45-minute limit. The
+new bench has one operating point a butterfly pass, from a forced state, and the trim trials start
+in RESET.
+
+==========================  ==========================================  =========================
+run                         what completed                              worst cell (27 C / corner)
+==========================  ==========================================  =========================
+tt nominal, samples 1, 2    every step                                  168.3, 305.2, 304.6 mV
+fs_hot nominal              every step                                  380.0 / 400.0 mV
+fs_hot samples 1, 2         27 C butterflies and trim (then sequence)   504.3, 500.4 mV
+ff_hot sample 1             27 C butterflies, trim, leakage             329.2 mV
+ss_cold sample 3            27 C butterflies, trim, leakage             269.7 mV
+fs_hot sample 1             27 C and 70 C butterflies                   504.3 / 526.3 mV
+==========================  ==========================================  =========================
+
+The first three rows are the after run named above. The last three are the bench's own functions
+run on the netlists that signoff wrote for those samples, without the sequence, with the node
+shunt still in the DC analyses at the time. A nominal die gives round figures such as 380.0 mV:
+its cells are symmetric, so the closed lobe is exactly zero and the measurement code keeps the
+crossing at the highest closed supply.
+
+Where the time goes now
+-----------------------
+
+The sequence transient is now about nine tenths of the run, and its cost is set by the stimulus. It
+takes 10,100 time points at about 4.2 Newton iterations each, before and after, because time
+points come from edges: after each breakpoint ngspice cuts the step to a tenth and then at most
+doubles it, so each 2 ns clock edge costs 15 to 18 points and each row access of the write and read
+bursts about 60. In plain ngspice runs of the first 10 us of the sequence (tt, sample 1) an idle
+clock half period took 18 or 19 points and the 16-row write burst about 970. The 140 clock cycles
+thus account for about half of the points and the four bursts for about 40 %. A relative tolerance
+of 3e-3 cut the points by 15 % but gave 8 bit errors in place of 0 on tt sample 1 (the bench driver
+run outside signoff on that sample's netlist), so reltol stays at 1e-3. A larger maximum step would
+save a few percent at most.
+
+The 4 and 5 CPU minutes of the budget are therefore not reached. Getting there needs fewer
+transient time points, which means a change to the stimulus (a clock stopped during the holds, or a
+shorter sequence) or a smaller netlist in the transient, and those are decisions for the plan, not
+for the bench. Bypass would be worth its fifth again once the bit cell's margins are settled.
