@@ -36,7 +36,8 @@ voltage to within about 10 mV. A fine pass then covers six supplies at 10 mV wit
 half-curve, starting 20 to 30 mV below that estimate. These are the supplies and points that the
 old fine pass used, so the worst cell's figure comes from the same curves. When a pass does not
 bracket the worst cell (a cell closed at its top supply, or the worst cell open at its lowest), the
-pass is extended by three supplies, as a nominal die at ss_cold or sf_hot needs (cells near 0.1 V).
+pass is extended by two or three supplies. A nominal die at ss_cold or sf_hot (cells near 0.1 V)
+would take that path, and it was not run.
 At the corner's temperature the coarse pass spans 120 mV below to 180 mV above the 27 C worst cell.
 
 Trim
@@ -116,7 +117,7 @@ ngspice, total  2,218 s                                    955 s (951 s of CPU)
 ==============  =========================================  =========================================
 
 Without bypass the sequence costs what it did before, about 1,140 s at tt on this machine, so
-the committed bench takes about 19 CPU minutes at tt, against 37.
+the committed bench takes about 20 CPU minutes at tt and 21 at the other corners, against 34 to 45.
 
 The old butterflies ran two DC sweeps a supply, each from its own operating point, and 45 of those
 operating points fell back to gmin stepping. The old trim swept all 16 codes in one analysis, and
@@ -149,7 +150,7 @@ leak_ratio                             -0.0700     0.2227      now the array's o
 The trim did not move with its target because at tt every code of the present canary set still
 fails at 0.38 V. The nominal tt die of the same runs gives the same held rail (403.49 mV), code (10)
 and standby current (2.567 uA) before and after, and its worst cell moved from 168.29 to 168.33 mV
-because the fine supplies now lie 10 mV lower.
+because its fine pass now starts 20 mV lower.
 
 Convergence at the corners
 --------------------------
@@ -164,15 +165,17 @@ run                         what completed                              worst ce
 ==========================  ==========================================  =========================
 tt nominal, samples 1, 2    every step                                  168.3, 305.2, 304.6 mV
 fs_hot nominal              every step                                  380.0 / 400.0 mV
-fs_hot samples 1, 2         27 C butterflies and trim (then sequence)   504.3, 500.4 mV
-ff_hot sample 1             27 C butterflies, trim, leakage             329.2 mV
+fs_hot samples 1, 2         every step                                  504.3 / 526.3, 500.4 /
+                                                                        520.0 mV
+ff_hot sample 1             27 C and 70 C butterflies, trim, leakage    329.2 / 358.6 mV
 ss_cold sample 3            27 C butterflies, trim, leakage             269.7 mV
-fs_hot sample 1             27 C and 70 C butterflies                   504.3 / 526.3 mV
 ==========================  ==========================================  =========================
 
-The first three rows are the after run named above. The last three are the bench's own functions
-run on the netlists that signoff wrote for those samples, without the sequence, with the node
-shunt still in the DC analyses at the time. A nominal die gives round figures such as 380.0 mV:
+The first three rows are the after run named above (every figure printed, leak_ratio 0.21 to 0.33).
+The last two are the bench's own functions run on the netlists that signoff wrote for those
+samples, without the sequence (the ss_cold row with the node shunt still in the DC analyses at the
+time). sf_hot and the remaining samples were not run with this bench.
+A nominal die gives round figures such as 380.0 mV:
 its cells are symmetric, so the closed lobe is exactly zero and the measurement code keeps the
 crossing at the highest closed supply.
 
