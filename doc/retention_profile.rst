@@ -174,8 +174,10 @@ sf_hot sample 1             27 C and 70 C butterflies, leakage          249.5 / 
 
 The first three rows are the after run named above (every figure printed, leak_ratio 0.21 to 0.33).
 The last three are the bench's own functions run on the netlists that signoff wrote for those
-samples, without the sequence. At sf_hot the coarse pass had to be extended downward once. The other
-samples of ff_hot, ss_cold and sf_hot were not run with this bench.
+samples, without the sequence. At sf_hot the coarse pass had to be extended downward once. At
+ss_cold sample 3 the 0 C coarse pass had not finished after 6 minutes, against 64 s for the 27 C
+pass of the same die, and was stopped. That case is open. The other samples of ff_hot, ss_cold and
+sf_hot were not run with this bench.
 A nominal die gives round figures such as 380.0 mV:
 its cells are symmetric, so the closed lobe is exactly zero and the measurement code keeps the
 crossing at the highest closed supply.
