@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout test retention canary ldo signoff clean canary-map
+.PHONY: all netlists layout test retention canary ldo cell-margin signoff clean canary-map recal crossings
 
 all: netlists cosim layout
 
@@ -38,6 +38,9 @@ canary: all
 ldo: all
 	signoff sim $(CONFIG) ldo_loop --corner $(CORNER)
 
+cell-margin: all
+	signoff sim $(CONFIG) cell_margin --corner $(CORNER)
+
 signoff: all
 	signoff run $(CONFIG)
 
@@ -47,3 +50,18 @@ clean:
 # canary map, all five corners (long; results are recorded in doc/canary_map.rst)
 canary-map:
 	for corner in tt ss_cold ff_hot sf_hot fs_hot; do $(PYTHON) scripts/canary_map.py $$corner || exit 1; done
+
+# Recalibration record (long; results in doc/recalibration.rst): fs and ss dice searched at 0 C,
+# their stored rail held against the worst cell at 0 C plus the stated rise and at 70 C
+RECAL_RISE ?= 25
+recal: all
+	RETENTION_HOLD_TEMPS=$(RECAL_RISE),70 signoff sim $(CONFIG) retention --corner fs_hot --at temp=0 \
+		--samples 3 --out build/recal/fs_0c
+	RETENTION_HOLD_TEMPS=$(RECAL_RISE),70 signoff sim $(CONFIG) retention --corner ss_cold \
+		--samples 3 --out build/recal/ss_0c
+
+# Each block's shortest bench at the crossings of the ranges (results in doc/crossings.rst)
+crossings: all
+	for corner in ss_cold ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc; do \
+		signoff sim benches/crossings.toml canary ldo_loop cell_margin --corner $$corner --samples 0 \
+			--out build/crossings/$$corner || exit 1; done

@@ -67,7 +67,7 @@ HELD_WINDOW = (89e-6, 99e-6)
 READ_THRESHOLD = 0.1
 
 # Levels above the listed cells, read once so that the run sees one text
-PARENTS = ("spice/sram_array.spice", "spice/canary_set.spice", "spice/avertbitloss.spice",
+PARENTS = ("spice/sram_array.spice", "spice/avertbitloss.spice",
            "spice/interface.spice", "benches/periphery.spice")
 
 CANARY_FORCE = ["rfcal", "rfcalb", "rfhold", "rfholdb", "rfrst", "rfrstb", "rfrail"]
@@ -553,6 +553,15 @@ def leakage(spice, held):
     return {"held": printed(output, "leak[0]"), "full": printed(output, "leak[1]")}
 
 
+def hold_temperatures():
+    """Temperatures of a later hold on the stored code, for the recalibration record (make recal)."""
+    text = os.environ.get("RETENTION_HOLD_TEMPS", "").strip()
+    try:
+        return [float(item) for item in text.split(",")] if text else []
+    except ValueError:
+        raise BenchError(f"RETENTION_HOLD_TEMPS={text!r} is not a list of temperatures")
+
+
 def main():
     header = Path(env("SIGNOFF_HEADER")).read_text()
     cells = Path(env("SIGNOFF_NETLIST")).read_text()
@@ -612,6 +621,15 @@ def main():
         lap("butterfly_corner")
         leak = leakage(spice, figures["held"])
         lap("leakage")
+
+        # recalibration record: the stored rail against the worst cell at warmer holds
+        warmer = {}
+        for hold in hold_temperatures():
+            spice.command(f"option temp={hold}")
+            low = round(worst.vret - CORNER_BELOW, 2)
+            warmer[hold] = worst_cell(spice, work / f"butterfly_{hold:g}c", low,
+                                      low + CORNER_BELOW + CORNER_ABOVE)
+        lap("hold_temperatures")
     finally:
         spice.close()
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
@@ -630,6 +648,9 @@ def main():
     for name in ("sleep1", "sleep2", "wake1", "wake2"):
         print(f"varray_min_{name}_mv = {figures[f'vmin_{name}'] * 1e3:.2f}")
     print(f"reuse_cycles = {int((figures['t_ready2'] - T_SLEEP_B) // PERIOD)}")
+    for hold, cell in warmer.items():
+        print(f"vret_max_{hold:g}c_mv = {cell.vret * 1e3:.2f}")
+        print(f"rail_margin_{hold:g}c_mv = {(figures['held'] - cell.vret) * 1e3:.2f}")
     print(f"ngspice_wall_s = {spice.seconds:.0f}")
     print(f"cpu_s = {cpu:.0f}")
     for name, counts in profile.items():
