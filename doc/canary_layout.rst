@@ -91,19 +91,23 @@ column.
      - extracted, 1 LSB / 2 LSB (us)
    * - tt
      - 2.90 / 2.05
-     - no flag within HOLD / no flag within HOLD
+     - no flag within HOLD / 7.14
    * - ff_hot
      - 1.75 / 1.50
-     - 3.12 / 2.44
+     - 2.94 / 2.34
    * - fs_hot
      - 2.30 / 2.00
-     - 3.19 / 2.69
+     - 3.12 / 2.65
 
 The schematic column is from ``signoff sim signoff/avertbitloss.toml canary --corner C`` before
 the set was drawn, and the extracted one from ``signoff run signoff/canary_set.toml``. At tt the
-load is 0.16 nA, and a plain ngspice run of the extracted set with HOLD stretched to 40 us (code 8,
-rail 20 mV below failure) flags canary 0 about 12.5 us after HOLD starts, against 9 us of HOLD.
-The row ``canary_decision`` of ``signoff/canary_set.toml`` therefore misses at tt and stands in
+load is 0.16 nA. A plain ngspice run of the extracted set with HOLD stretched to 40 us (code 8)
+flags canary 0 10.5 us after HOLD starts one LSB below failure and 7.1 us after it two LSB below,
+against 9 us of HOLD. The speed rule of the plan holds at tt only in its own terms (two LSB, within
+HOLD), and it misses the 6 us that the calibration sequence budgets for a flag. The bench's reset
+case starts from a trial one LSB below failure, so at tt it reads 0 because that trial is not
+flagged, not because RESET fails. The row ``canary_decision`` of ``signoff/canary_set.toml`` holds
+one LSB to 6 us at ff_hot and fs_hot, where it binds, and the tt figures stand in
 ``signoff/pending``. A canary drawn as one compact cell, with its storage nodes wired in local
 interconnect instead of through the channel, is the fix we expect to bring the nodes under
 2 fF. It is not drawn yet.

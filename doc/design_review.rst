@@ -134,3 +134,79 @@ a run that does not exist yet, and its row stands in ``signoff/pending``.
        ``to_rail`` rises and rises one cycle after it falls.
      - Controller testbench: sleep falling in each finish cycle, with a monitor on array_ok
        every cycle.
+
+The first whole circuit was reviewed again from its netlists, benches, canary map and a
+clean-clone CI run. The plan's canary, recalibration and CPU sections were rewritten from the
+findings R15 to R22.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * -
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R15
+     - ff_hot, a die whose worst cell retains at 0.36 V at 70 C. A load copied from the bias
+       current is constant while the pull-up's current triples every 25 K, so the canary falls
+       125 to 140 mV from 27 C to 70 C, stores code 1 and loses 35 bits.
+     - serious
+     - The load is mirrored from four replica pull-ups held 0.12 V below VDD, and the header is
+       four pull-up units, so both follow the pull-up (``canary_map.rst``, third attempt).
+     - Canary bench ``vfail_code0_27c_mv``, ``vfail_code0_mv``, ``vfail_code15_27c_mv`` and
+       ``vfail_code15_mv`` at every corner; rail_margin at every corner.
+   * - R16
+     - sf_hot, a die whose worst cell is near 0.20 V. Code 0 failing at 0.32 V trims the die to
+       code 0, and the search stores a rail 150 to 163 mV above the worst cell.
+     - serious
+     - Code 0 fails at 183 to 264 mV at the corners on the nominal die. With mismatch (four
+       seeds at 27 C) it stays under 0.31 V on tt, ss and sf, and misses on ff (349 mV) and fs
+       (314 mV), both on seed 3.
+     - Canary map with mismatch (``make canary-map``), rail_margin at sf_hot.
+   * - R17
+     - The fs die with the highest worst cell, searched at 0 C and held at 70 C. The stored code
+       no longer consults the canaries, and the worst cell rises about 0.9 mV/K.
+     - serious
+     - The README states the rise after which ``recal`` must be asserted, and that recal acts at
+       the next sleep entry.
+     - ``make recal`` (``recalibration.rst``).
+   * - R18
+     - CI on two cores. The retention run took 34 to 45 CPU minutes and ran 16 times, about
+       650 CPU minutes in all.
+     - serious
+     - The butterflies run as one DC analysis a pass and the trim as a bisection, which cut
+       them from about 1,040 s to 90 s a run. The sequence transient still takes about
+       1,100 s, so a run is about 20 CPU minutes against the plan's 4 to 5
+       (``retention_profile.rst``). Not met.
+     - ``.ci/run`` prints each bench's minutes and its own wall time. ``retention_time`` in
+       ``signoff/pending``.
+   * - R19
+     - ss_cold, a trial one LSB below failure. The replica load is 15 to 20 times smaller than
+       at sf_hot, so no flag can arrive within HOLD.
+     - serious
+     - The speed rule binds one LSB below failure at ff_hot and fs_hot and two LSB below at tt.
+       Elsewhere a late flag moves the code toward code 1.
+     - Canary bench ``decision_us`` and ``decision_2lsb_us`` at every corner; the row
+       ``canary_decision`` of ``signoff/canary_set.toml`` on the extracted set.
+   * - R20
+     - tt, mismatch sample 3 of the retention bench, 4 of 512 reads wrong.
+     - serious
+     - The cell margin bench finds wide write and read margins at every corner in three samples
+       (``cell_margin.rst``), so the cell is unchanged. The wrong reads of the retention bench
+       move with its solver settings (``failures.rst``), which points at the sequence transient.
+       Not fixed.
+     - ``cell_margin`` rows at every corner with three samples; bit_errors.
+   * - R21
+     - fs_hot, and one ff_hot sample. The butterfly DC analyses fail in source stepping.
+     - serious
+     - One DC analysis a pass from a forced written state, gmin stepping in large steps, no node
+       shunt in the DC analyses (``retention_profile.rst``).
+     - Every retention run completing in CI.
+   * - R22
+     - tt. leak_ratio reads negative, because the forced supply node also carries the switches'
+       leakage from VDD.
+     - minor
+     - A 0 V source between VARRAY and the array's supply pin measures the cells alone.
+     - leak_ratio printed at every corner.

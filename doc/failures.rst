@@ -163,3 +163,66 @@ ngspice ran them in about 2 s, but under the front-end settings of a signoff run
 flip, and one run had not finished after 3 minutes.
 Fix: the wordline and the storage nodes are ramped in a 200 ns transient instead. The ramp gives
 the same N-curve margin within 1 mV and a wordline margin about 30 mV lower at tt.
+
+Butterfly operating points failing in source stepping
+-----------------------------------------------------
+
+At fs_hot, and in one ff_hot and one ss_cold sample, the 27 C butterfly analyses of the retention
+bench ended in a failed source stepping, so the run gave no figure. Each of the 26 analyses of a
+run started a fresh operating point of the whole circuit with every storage node forced through a
+resistor, and Newton had no good start.
+Fix: one DC analysis covers every supply of a pass. Bench sources step the array supply, the
+forced node and two forcing conductances from one swept index, so Newton follows one branch from
+one operating point. Operating points skip the plain Newton start and go to gmin stepping in
+steps of 1000. tt, fs_hot and the failing ff_hot and sf_hot samples then completed (schematic,
+``signoff sim signoff/avertbitloss.toml retention``).
+
+Array leakage read negative
+---------------------------
+
+leak_ratio read -0.07 to -0.56, because the leakage step read the current of the source forcing
+VARRAY, which also carries the off current of act_sw and the switches' junctions from VDD.
+Fix: a 0 V source between VARRAY and the array's supply pin measures the cells alone. tt now reads
+0.21 to 0.22 and fs_hot 0.33 (schematic).
+
+Node shunt stalling the butterflies of the nominal die
+------------------------------------------------------
+
+With the 1e15 Ohm node shunt in the DC analyses, every butterfly point of the nominal tt die
+failed its Newton start and fell back to gmin stepping (about 165 iterations a point against 12).
+Fix: the shunt stays in the sequence transient only. Without it the retention voltage of tt
+sample 1 moved by less than 0.01 mV.
+
+Reads that move with the solver settings
+----------------------------------------
+
+With bypass and an abstol of 1e-12 A in the sequence transient, tt sample 2 read 6 of 512 bits
+wrong where the same die read none before, with the same held rail and code. A reltol of 3e-3 gave
+8 wrong reads on tt sample 1. The cell margin bench finds wide margins on the same cell, so the
+bench's reads, not the cell, are fragile.
+Not fixed: the transient keeps abstol 1e-17 and no bypass, which costs about 1,100 s a run.
+
+Input pair of two units a side
+------------------------------
+
+To interdigitate the comparator's input pair, each input was drawn as two 0.42/0.3 units. In the
+canary bench at tt (schematic) no canary was then flagged within HOLD even two LSB below failure,
+because the wider pair lowers the built-in offset that the twelve-unit mirror sets.
+Fix: one unit a side, drawn with a shared tail diffusion.
+
+Heavy canary nodes after drawing
+--------------------------------
+
+The first drawing of the canary set put 19 fF of wiring on a canary's high node, where the
+schematic had 0.3 fF, and no canary was flagged within HOLD at tt (extracted,
+``signoff sim signoff/avertbitloss.toml canary --corner tt``).
+Partly fixed: narrow tracks with free neighbours for the storage nodes and the comparator's input
+pair beside its canary bring the node to 6 fF. At tt a canary two LSB below failure is then
+flagged 7.1 us into HOLD and one LSB below it is not (``canary_layout.rst``).
+
+Resist implant spacing in the resistor bank
+-------------------------------------------
+
+Each bar of the load's res_high_po bank had its own resist implant, 0.33 um from the next, and
+KLayout's deck asks for 0.84 um (rpm.2).
+Fix: one implant covers the whole bank.
