@@ -4,7 +4,8 @@ Canary map
 The canary set in the repository is the third attempt. It keeps the replica pull-up load of the
 second attempt, widens the trim to reach both ends of the window, and flags a sagging canary
 earlier. It is described first, followed by the records of the first cut and the second attempt.
-Every figure is a schematic figure.
+Every figure on this page is a schematic figure. The set has since been drawn, and its extracted
+storage nodes carry about 6 fF of wiring, which slows the decisions (``canary_layout.rst``).
 
 Design
 ------
