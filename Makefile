@@ -62,6 +62,6 @@ recal: all
 
 # Each block's shortest bench at the crossings of the ranges (results in doc/crossings.rst)
 crossings: all
-	for corner in ss_cold ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc; do \
+	status=0; for corner in ss_cold ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc; do \
 		signoff sim benches/crossings.toml canary ldo_loop cell_margin --corner $$corner --samples 0 \
-			--out build/crossings/$$corner || exit 1; done
+			--out build/crossings/$$corner || status=1; done; exit $$status
