@@ -226,3 +226,13 @@ Resist implant spacing in the resistor bank
 Each bar of the load's res_high_po bank had its own resist implant, 0.33 um from the next, and
 KLayout's deck asks for 0.84 um (rpm.2).
 Fix: one implant covers the whole bank.
+
+Canary bench blind to a falling code
+------------------------------------
+
+With the planted fault that crosses the tap wires of codes 6 and 7, the canary bench gave no figure
+instead of a negative step: each code's sweep searches only above the last code's failure, so
+the lower code 6 was never flagged, the measure failed, and ngspice stopped on the missing vector
+(``signoff run signoff/avertbitloss.toml``, fault ``vctrl_taps_crossed``). Not fixed: the fault
+stays in as a listed miss, and a second fault (one string unit drawn twice as long) is caught by
+canary_step_max.
