@@ -200,3 +200,17 @@ The 4 and 5 CPU minutes of the budget are therefore not reached. Getting there n
 transient time points, which means a change to the stimulus (a clock stopped during the holds, or a
 shorter sequence) or a smaller netlist in the transient, and those are decisions for the plan, not
 for the bench. Bypass would be worth its fifth again once the bit cell's margins are settled.
+
+In CI
+-----
+
+The clean-clone CI run of ``.ci/run`` (``signoff run signoff/avertbitloss.toml``, schematic array
+with the extracted canary set) gives these step times for the nominal tt die, one core a run:
+load 15 s, 27 C butterflies 53 s, trim 38 s, sequence 1,123 s, leakage 7 s, 1,209 s of CPU in
+all. The samples took 1,220 to 1,350 s of CPU. Each run holds about 2 GB of memory, so a machine
+of 24 GB runs at most about ten of them at once; signoff runs as many as there are cores.
+
+With 16 runs of about 21 CPU minutes, the retention bench alone needs about 340 CPU minutes, so
+the whole of CI needs about 400. On 8 cores that is about an hour of wall time, inside CI's 120
+minutes, and on 2 cores it would be over three hours. This stands in ``signoff/pending`` as
+``retention_time``.

@@ -24,46 +24,63 @@ that rail through an LDO. The headline limit is the standby current including th
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet). The run that made each figure
-is named beside it. The full list of rows that are not yet met is `signoff/pending`.
+The table gives the figure of each row and the run behind it. "Schematic" means that every block
+is simulated from its hand-written netlist, "extracted" that the drawn canary set is simulated
+from the netlist that Magic extracts from its layout while the other blocks stay schematic. The
+benches of the main configuration all use the extracted canary set. Rows not yet met, and parts
+not yet built, stand in `signoff/pending`.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| function_tt (bit errors, tt, no mismatch) | 0 | 0 of 512 reads | retention, tt nominal, schematic |
-| cal_cycles | at most 80 | 74 (7 for a later sleep) | retention, tt nominal and 3 samples, schematic |
-| standby_current | at most 5 uA | 2.57 uA (2.56 to 2.62 over the samples) | retention, tt nominal and 3 samples, schematic |
-| rail_margin | 25 to 150 mV | 235 mV nominal (403 mV held, worst cell 168 mV); 137, 87 and 139 mV over the samples | retention, tt, schematic |
-| bit_errors with mismatch | 0 | 0, 0 and 4 of 512 over the three tt samples | retention, tt samples, schematic |
-| canary_step_min | at least 2 mV | 2.29 (sf_hot) to 7.29 mV (fs_hot) | canary, every corner, schematic |
-| canary_step_max | at most 25 mV | 17.29 mV at every corner | canary, every corner, schematic |
-| canary decision time (own row of the plan) | at most 6 us | 0.75 (tt) to 2.84 us (sf_hot) | canary, every corner, schematic |
-| ldo_pm_sleep | at least 45 deg | 67.9 (tt) to 69.2 deg (ss_cold) | ldo_loop, every corner, schematic |
-| ldo_pm_cal | at least 45 deg | 95.5 (fs_hot) to 96.6 deg (tt) | ldo_loop, every corner, schematic |
-| LDO settling in calibration (3 mV) | about 2 us | 1.27 (ff_hot) to 2.05 us (ss_cold) | ldo_loop, every corner, schematic |
+| function_tt (bit errors, tt, no mismatch) | 0 | 0 of 512 reads | CI, retention at tt, nominal die, extracted set |
+| bit_errors | 0 | 0 at tt, ss_cold and sf_hot; 43 to 56 at ff_hot; up to 256 at fs_hot (missed) | CI, retention, three samples a corner, extracted set |
+| rail_margin | 25 to 150 mV | 2.7 to 16 mV at tt (missed), 64 to 67 at ss_cold, 45 to 109 at sf_hot, -40 to -50 at ff_hot and about -200 at fs_hot (missed) | CI, retention, three samples a corner, extracted set |
+| cal_cycles | at most 80 | 74 at every corner (7 for a later sleep) | CI, retention, extracted set |
+| standby_current | at most 5 uA | 2.54 uA | CI, retention at tt, nominal die, extracted set |
+| leak_ratio (stretch) | at most 0.1 | 0.18 (tt, nominal die) | CI, retention, extracted set |
+| canary_step_min | at least 2 mV | 6 (fs_hot) to 14 mV (ss_cold) | CI, canary bench at every corner, extracted set |
+| canary_step_max | at most 25 mV | 22 to 23 mV | CI, canary bench at every corner, extracted set |
+| canary decision (own row, ff_hot and fs_hot) | at most 6 us | 2.94 and 3.12 us one LSB below failure; 7.14 us two LSB below at tt | CI, signoff/canary_set.toml and the canary bench, extracted set |
+| ldo_pm_sleep | at least 45 deg | 67.9 (tt) to 69.2 deg (ss_cold) | CI, ldo_loop at every corner, schematic |
+| ldo_pm_cal | at least 45 deg | 95.5 (fs_hot) to 96.6 deg (sf_hot) | CI, ldo_loop at every corner, schematic |
+| cell write and read (own rows) | no error; 300 / 200 mV of margin | no error; at least 385 mV write, 315 mV read | cell_margin, three samples a corner, schematic |
+| canary set DRC and LVS | clean, match | clean, match; 13,166 um2 | CI, signoff/canary_set.toml, drawn set |
+| model_agreement, logic_bench, logic_reset, flow rows | | not built yet | |
 
-The retention figures come from one `make retention` run. Its nominal and sample runs stopped at
-the array leakage step after the sequence, because of a bench fault fixed since (the save list of
-the sequence thinned out the later operating points), so leak_ratio has no figure from this
-session and the figures above were read from the measurements in the runs' logs. The held rail
-lies 3.5 mV (nominal) to 23 mV (sample 1) above the code's rail of 0.30 V + code x 10 mV, the
-lowest VARRAY after each switch-over is 11 to 16 mV below the held rail, and every read of the nominal run is a full-swing bitline difference.
+The retention figures come from CI's `signoff run signoff/avertbitloss.toml` (three mismatch
+samples at each corner, and the nominal die at tt). The canary, ldo_loop and cell_margin figures
+come from the same run. The canary set's own configuration (`signoff/canary_set.toml`) passes DRC
+and LVS and holds its decision row at ff_hot and fs_hot.
 
-The canary and ldo_loop figures come from `signoff sim signoff/avertbitloss.toml canary --corner <c>`
-and `... ldo_loop --corner <c>`, one run at each corner. The retention figures come from
-`make retention` (`signoff sim signoff/avertbitloss.toml retention --corner tt`), which also runs
-the three mismatch samples of the typical corner. The other corners of the retention bench, the
-model, the logic bench and the flow run only in CI; their state is in `signoff/pending`.
+In that run every search stored code 1, the lowest code, on every die. The 27 C trim (a DC test
+of the canary set at 70 mV above the die's worst cell) picked code 0 on most dice, while in the
+transient search no trial was flagged, so the rail sat at 0.31 V. That holds the tt, ss_cold and
+sf_hot dice but leaves the tt samples 3 to 16 mV above their worst cell, and it loses data at
+ff_hot and fs_hot, whose worst cells lie at 0.36 and 0.52 V at 70 C. On the drawn set a canary
+flags slowly at tt (``doc/canary_layout.rst``), and the fs dice lie above the canary's highest
+code, so both the trim test and the search's flags need work before these rows can be met.
 
-The first-cut canary does not yet meet the plan. Its lowest trim code fails at 0.40 V at tt, well
-above the array's worst cell (0.19 V nominal), and between the 27 C trim and the hot corners it
-drifts by 115 to 175 mV against the array. `doc/canary_map.rst` has the map and a second attempt.
+`doc/canary_map.rst` describes the canary and its map at every corner, `doc/canary_layout.rst` the
+drawn set, `doc/cell_margin.rst` the bit cell's margins, `doc/retention_profile.rst` the retention
+bench and its run time, `doc/crossings.rst` the runs at the crossings of the ranges, and
+`doc/recalibration.rst` the recalibration record.
+
+## Recalibration
+
+The controller searches once, at the first sleep after reset, and later sleeps reuse the stored
+code without consulting the canaries. The array's worst cell rises with temperature by up to about
+0.9 mV/K, and the search leaves at least 25 mV of margin at the temperature where it ran. Assert
+`recal` whenever the die has warmed by more than 25 K since the last search. `recal` takes effect
+at the next sleep entry, so a die that warms during one long sleep must be woken and put to sleep
+again to search anew. The record behind this rule is `make recal`, in `doc/recalibration.rst`.
 
 ## Setting up and running
 
 The project needs the tools of the `chip` machine image: ngspice 45, Verilator, Icarus Verilog,
-Yosys, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on the
-machine. `signoff` judges every row of the specification; only its last line `SIGNOFF PASS` means
-signed off, and `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+Yosys, Magic, Netgen, KLayout with its Python module, the sky130A PDK under `$PDK_ROOT`, and
+`signoff`, the sign-off command installed on the machine. `signoff` judges every row of the
+specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+every failure is listed in `signoff/pending`.
 
 On a fresh machine, the main job (the retention bench at the typical corner) runs with
 
@@ -73,11 +90,24 @@ and the tests with
 
     python3 -m pip install pytest numpy && python3 -m pytest -q tests
 
-`make` builds the d_cosim library of the controller and the generated netlists first. The
-retention bench takes about 35 minutes of one core at tt, and `signoff sim` also runs the three
-mismatch samples of the corner beside the nominal run.
-CI runs `.ci/run`, which builds everything, runs the tests and then `signoff run` on every
-configuration in `signoff/`.
+`make` builds the generated netlists, the d_cosim library of the controller and the canary set's
+layout first. A retention run takes about 20 minutes of one core and about 2 GB of memory, and
+`signoff sim` runs the three mismatch samples of the corner beside the nominal run, so keep the
+number of parallel runs within both the cores and the memory.
+
+| target | what it runs |
+|---|---|
+| `make retention`, `make canary`, `make ldo`, `make cell-margin` | one bench at `CORNER` (default tt) |
+| `make layout` | the canary set's GDS in `build/gds/` |
+| `make logic`, `make cosim-smoke` | the controller's testbench, and a d_cosim run of it |
+| `make canary-map` | the canary map at every corner, with mismatch (long) |
+| `make crossings` | each block's shortest bench at the crossings of the ranges |
+| `make recal` | the recalibration record (long) |
+| `make signoff` | `signoff run` on the main configuration |
+
+CI runs `.ci/run`, which builds everything, runs the tests, then `signoff run` on every
+configuration in `signoff/`, and prints the minutes of each bench, its processor time,
+`signoff/pending` and its own wall time.
 
 ## Layout of the repository
 
@@ -85,7 +115,9 @@ configuration in `signoff/`.
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits (the array and the rail DAC are generated by `scripts/`) |
 | `rtl/`, `cosim/` | the controller in SystemVerilog, its testbench and the d_cosim wrapper |
-| `benches/` | ngspice benches and the retention bench's driver |
+| `benches/` | ngspice benches, the retention bench's driver and the crossings configuration |
+| `scripts/` | netlist generators, the canary set's layout script, the canary map |
 | `avertbitloss/` | measurement code: retention voltage from butterfly curves, trim choice |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | canary map, design review table, design failures |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `tests/` | pytest tests, their cases, and the planted faults |
+| `doc/` | design pages, the design review table and the design failures |
