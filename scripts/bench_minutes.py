@@ -13,9 +13,11 @@ LOGS = ("run.log", "command.log")
 
 
 def runs(root):
-    for log in sorted(root.rglob("*")):
-        if log.name in LOGS and log.is_file():
-            yield log.parent
+    folders = sorted({log.parent for log in root.rglob("*") if log.name in LOGS and log.is_file()})
+    # a fault's folder holds its own runs below it; count those, not the fault's whole span
+    for folder in folders:
+        if not any(other != folder and folder in other.parents for other in folders):
+            yield folder
 
 
 def main(folders):
