@@ -69,10 +69,12 @@ bench and its run time, `doc/crossings.rst` the runs at the crossings of the ran
 
 The controller searches once, at the first sleep after reset, and later sleeps reuse the stored
 code without consulting the canaries. The array's worst cell rises with temperature by up to about
-0.9 mV/K, and the search leaves at least 25 mV of margin at the temperature where it ran. Assert
-`recal` whenever the die has warmed by more than 25 K since the last search. `recal` takes effect
-at the next sleep entry, so a die that warms during one long sleep must be woken and put to sleep
-again to search anew. The record behind this rule is `make recal`, in `doc/recalibration.rst`.
+0.9 mV/K, and the rail_margin row leaves at least 25 mV at the temperature of the search, which
+lasts about 28 K. Assert `recal` whenever the die has warmed by more than 25 K since the last
+search. `recal` takes effect at the next sleep entry, so a die that warms during one long sleep
+must be woken and put to sleep again to search anew. The rule rests on rail_margin, which is not
+yet met at every corner (`signoff/pending`). The record behind it is `make recal`, in
+`doc/recalibration.rst`.
 
 ## Setting up and running
 
