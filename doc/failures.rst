@@ -236,3 +236,21 @@ the lower code 6 was never flagged, the measure failed, and ngspice stopped on t
 (``signoff run signoff/avertbitloss.toml``, fault ``vctrl_taps_crossed``). Not fixed: the fault
 stays in as a listed miss, and a second fault (one string unit drawn twice as long) is caught by
 canary_step_max.
+
+Trim test landing on the canary's saddle
+----------------------------------------
+
+The trim's canary test was a DC analysis: RESET at the target rail, then HOLD. On most mismatch
+dice Newton left the RESET state for a point with both storage nodes near the middle (0.14 and
+0.15 V at a 0.30 V rail), the cell's unstable saddle, and the comparator read it as a failure at
+every code. The trim came out at code 0 on most dice, while in the transient the same canary at
+code 0 held at 0.31 V (tt sample 1, ``signoff sim signoff/avertbitloss.toml retention --corner tt
+--samples 2``, canary nodes saved from the sequence). Holding each canary's nodes through a
+conductance that was released in decades gave consistent DC answers, but a DC answer carries no
+decision time.
+Fix: each trial is a 9 us transient, RESET for 1 us and HOLD for 8 us, read at its end, the
+window in which the controller's search must see a flag. On tt samples 1 and 2 no code then
+flags at the target (trim 15, ``trim_reached = 0``). At code 15 the high node of a canary 145 mV
+below its static failure sags by only 4 mV/us, because the stress load (tens of picoamperes on
+these dice) discharges the extracted storage and VVDD wiring, so the flag would come some 20 us
+into HOLD. This is the canary_decision_tt item in ``signoff/pending``.

@@ -45,9 +45,14 @@ Trim
 
 The trim target is 70 mV above the worst cell at 27 C. The lowest code whose canary set fails
 there is found by bisection over the 16 codes, in four or five trials (``trim_codes_tried``). Each
-trial is one DC analysis of three points at its code: RESET at the target rail, then HOLD twice. The
-failure voltage rises with the code, so a code that fails at the target is followed by failing
-codes only. The canary bench checks that order (its step_min row).
+trial is a 9 us transient at its code, with the controls and the rail forced: RESET for 1 us at the
+target rail, then HOLD, and a canary fails when its flag is high 8 us into HOLD, the time in which
+the controller's search must see it. The failure voltage rises with the code, so a code that fails
+at the target is followed by failing codes only. The canary bench checks that order (its step_min
+row).
+
+The sequence's stimulus starts 9 us after time zero (``T_START``), so that the trial transients
+meet no clock, write or read edge. A trial takes about 120 time points.
 
 Sequence
 ~~~~~~~~
