@@ -76,6 +76,11 @@ CF5 f5 0 5f
 set num_threads=1
 save vdd vctrl f0 f1 f2 f3 f4 f5 xset.q0 xset.qb0 xset.q1 xset.qb1 xset.q2 xset.qb2 xset.q3 xset.qb3 xset.q4 xset.qb4 xset.q5 xset.qb5
 
+* results that outlive an analysis live in the constants plot
+setplot const
+let vfail = -1 * unitvec(16)
+let vfail27 = -1 * unitvec(2)
+
 op
 let vdd_v = v(vdd)
 let half_v = vdd_v / 2
@@ -88,7 +93,10 @@ alter VHOLDB dc = 0
 
 * failure voltage of every code: VRAIL swept down in HOLD until the first comparator flags.
 * A coarse sweep from 35 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
-* places the flag in it, and a full sweep from 0.95 V is the fallback when the coarse one misses.
+* places the flag in it, and a full sweep from 0.95 V is the fallback when the coarse one misses,
+* which it does when a code fails more than 35 mV above or 30 mV below the last one.
+* A meas runs only on a sweep that holds the flag's rise, since a failed meas leaves no vector
+* that can be trusted.
 set bad = 0
 set prev = -1
 set smin = 1000
@@ -121,52 +129,58 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 
   set top = 0.95
   set stop = 0.1
+  set window = 0
   if $prev > 0
     let top_v = $prev + 0.035
     let stop_v = $prev - 0.03
     set top = "$&top_v"
     set stop = "$&stop_v"
+    set window = 1
   end
-  let vf = -1
-  dc VRAIL $top $stop -0.005
-  let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
-  let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
-  let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
-  let m03 = (m01 + m23 + abs(m01 - m23)) / 2
-  let fmax = (m03 + m45 + abs(m03 - m45)) / 2
-  if fmax[0] < $half
-    meas dc vf when fmax = $half rise = 1
-  end
-  if vf < 0.05
-    let vf = -1
-    dc VRAIL 0.95 0.1 -0.005
-    let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
-    let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
-    let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
-    let m03 = (m01 + m23 + abs(m01 - m23)) / 2
-    let fmax = (m03 + m45 + abs(m03 - m45)) / 2
-    if fmax[0] < $half
-      meas dc vf when fmax = $half rise = 1
+  foreach pass 1 2 3
+    set sweep = 0
+    if $pass = 1
+      set sweep = 1
+      set vstart = $top
+      set vstop = $stop
+      set vstep = -0.005
+    end
+    if $pass = 2
+      if vfail[$code] < 0.05
+        if $window = 1
+          set sweep = 1
+          set vstart = 0.95
+          set vstop = 0.1
+          set vstep = -0.005
+        end
+      end
+    end
+    if $pass = 3
+      if vfail[$code] > 0.05
+        let ftop = vfail[$code] + 0.005
+        let fstop = vfail[$code] - 0.005
+        set sweep = 1
+        set vstart = "$&ftop"
+        set vstop = "$&fstop"
+        set vstep = -0.001
+      end
+    end
+    if $sweep = 1
+      dc VRAIL $vstart $vstop $vstep
+      let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+      let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+      let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+      let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+      let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+      if fmax[0] < $half
+        if vecmax(fmax) > $half
+          meas dc vf when fmax = $half rise = 1
+          let vfail[$code] = vf
+        end
+      end
     end
   end
-  if vf > 0.05
-    let ftop = vf + 0.005
-    let fstop = vf - 0.005
-    let vc = vf
-    let vf = -1
-    dc VRAIL $&ftop $&fstop -0.001
-    let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
-    let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
-    let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
-    let m03 = (m01 + m23 + abs(m01 - m23)) / 2
-    let fmax = (m03 + m45 + abs(m03 - m45)) / 2
-    if fmax[0] < $half
-      meas dc vf when fmax = $half rise = 1
-    end
-    if vf < 0.05
-      let vf = vc
-    end
-  end
+  let vf = vfail[$code]
   let vf_mv = vf * 1000
   if vf < 0.05
     set bad = 1
@@ -241,10 +255,13 @@ if $lo > 0
   meas tran first_end find fmax at = 9.99u
   meas tran second_end find fmax at = 19.99u
   if first_end > $half
-    meas tran tflag when fmax = $half rise = last from = 1.0012u to = 9.99u
-    if tflag > 1.0012u
-      let d_us = (tflag - 1.0012u) * 1e6
-      set dec1 = "$&d_us"
+    meas tran hold_low min fmax from = 1.0012u to = 9.99u
+    if hold_low < $half
+      meas tran tflag when fmax = $half rise = last from = 1.0012u to = 9.99u
+      if tflag > 1.0012u
+        let d_us = (tflag - 1.0012u) * 1e6
+        set dec1 = "$&d_us"
+      end
     end
   end
 
@@ -309,10 +326,13 @@ if $lo > 0
   let tflag = -1
   meas tran first_end find fmax at = 9.99u
   if first_end > $half
-    meas tran tflag when fmax = $half rise = last from = 1.0012u to = 9.99u
-    if tflag > 1.0012u
-      let d_us = (tflag - 1.0012u) * 1e6
-      set dec2 = "$&d_us"
+    meas tran hold_low min fmax from = 1.0012u to = 9.99u
+    if hold_low < $half
+      meas tran tflag when fmax = $half rise = last from = 1.0012u to = 9.99u
+      if tflag > 1.0012u
+        let d_us = (tflag - 1.0012u) * 1e6
+        set dec2 = "$&d_us"
+      end
     end
   end
 end
@@ -350,12 +370,14 @@ foreach code 0 15
   alter VHOLDB dc = 0
   set top = 0.95
   set stop = 0.1
+  set window = 0
   if $code = 0
     if $v0 > 0
       let top_v = $v0 / 1000 + 0.1
       let stop_v = $v0 / 1000 - 0.15
       set top = "$&top_v"
       set stop = "$&stop_v"
+      set window = 1
     end
   else
     if $v15 > 0
@@ -363,47 +385,58 @@ foreach code 0 15
       let stop_v = $v15 / 1000 - 0.15
       set top = "$&top_v"
       set stop = "$&stop_v"
+      set window = 1
     end
   end
-  let vf = -1
-  dc VRAIL $top $stop -0.005
-  let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
-  let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
-  let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
-  let m03 = (m01 + m23 + abs(m01 - m23)) / 2
-  let fmax = (m03 + m45 + abs(m03 - m45)) / 2
-  if fmax[0] < $half
-    meas dc vf when fmax = $half rise = 1
+  set slot = 0
+  if $code = 15
+    set slot = 1
   end
-  if vf < 0.05
-    let vf = -1
-    dc VRAIL 0.95 0.1 -0.005
-    let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
-    let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
-    let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
-    let m03 = (m01 + m23 + abs(m01 - m23)) / 2
-    let fmax = (m03 + m45 + abs(m03 - m45)) / 2
-    if fmax[0] < $half
-      meas dc vf when fmax = $half rise = 1
+  foreach pass 1 2 3
+    set sweep = 0
+    if $pass = 1
+      set sweep = 1
+      set vstart = $top
+      set vstop = $stop
+      set vstep = -0.005
+    end
+    if $pass = 2
+      if vfail27[$slot] < 0.05
+        if $window = 1
+          set sweep = 1
+          set vstart = 0.95
+          set vstop = 0.1
+          set vstep = -0.005
+        end
+      end
+    end
+    if $pass = 3
+      if vfail27[$slot] > 0.05
+        let ftop = vfail27[$slot] + 0.005
+        let fstop = vfail27[$slot] - 0.005
+        set sweep = 1
+        set vstart = "$&ftop"
+        set vstop = "$&fstop"
+        set vstep = -0.001
+      end
+    end
+    if $sweep = 1
+      dc VRAIL $vstart $vstop $vstep
+      let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
+      let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
+      let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
+      let m03 = (m01 + m23 + abs(m01 - m23)) / 2
+      let fmax = (m03 + m45 + abs(m03 - m45)) / 2
+      if fmax[0] < $half
+        if vecmax(fmax) > $half
+          meas dc vf when fmax = $half rise = 1
+          let vfail27[$slot] = vf
+        end
+      end
     end
   end
+  let vf = vfail27[$slot]
   if vf > 0.05
-    let ftop = vf + 0.005
-    let fstop = vf - 0.005
-    let vc = vf
-    let vf = -1
-    dc VRAIL $&ftop $&fstop -0.001
-    let m01 = (v(f0) + v(f1) + abs(v(f0) - v(f1))) / 2
-    let m23 = (v(f2) + v(f3) + abs(v(f2) - v(f3))) / 2
-    let m45 = (v(f4) + v(f5) + abs(v(f4) - v(f5))) / 2
-    let m03 = (m01 + m23 + abs(m01 - m23)) / 2
-    let fmax = (m03 + m45 + abs(m03 - m45)) / 2
-    if fmax[0] < $half
-      meas dc vf when fmax = $half rise = 1
-    end
-    if vf < 0.05
-      let vf = vc
-    end
     let vf_mv = vf * 1000
     if $code = 0
       set c27_0 = "$&vf_mv"

@@ -231,11 +231,17 @@ Canary bench blind to a falling code
 ------------------------------------
 
 With the planted fault that crosses the tap wires of codes 6 and 7, the canary bench gave no figure
-instead of a negative step: each code's sweep searches only above the last code's failure, so
-the lower code 6 was never flagged, the measure failed, and ngspice stopped on the missing vector
-(``signoff run signoff/avertbitloss.toml``, fault ``vctrl_taps_crossed``). Not fixed: the fault
-stays in as a listed miss, and a second fault (one string unit drawn twice as long) is caught by
-canary_step_max.
+instead of a negative step (``signoff run signoff/avertbitloss.toml``, fault ``vctrl_taps_crossed``).
+Code 6 then fails at 340 mV, 43 mV above code 5, so its coarse sweep, which spans 35 mV above to
+30 mV below the last code's failure, started with the flag already up and ran no measure. The
+bench then read a result vector that the new sweep's plot did not hold, skipped the full sweep that
+was meant as the fallback, and ended in ngspice errors.
+Fix: a measure runs only on a sweep that holds the flag's rise, each code's failure voltage is kept
+in the constants plot, and a code that the coarse sweep misses above or below gets the full sweep
+from 0.95 V. The decision time's measure likewise runs only when the flag is low at some point in
+HOLD. With the crossed taps, code 6 fails at 340 mV and code 7 at 318 mV, and the bench prints a
+smallest step of -22 mV (schematic, tt, ``signoff sim signoff/avertbitloss.toml canary --corner tt
+--samples 0`` on a patched copy). Without the fault it prints the same figures at tt as before.
 
 Trim test landing on the canary's saddle
 ----------------------------------------
