@@ -362,8 +362,10 @@ foreach c 0 1
   alter rfblb{$c} 1e18
 end
 
-* transient: write and read every cell with the periphery's timing
-tran 1n 4.50u
+* transient: write and read every cell with the periphery's timing. The input edges set short
+* steps wherever a cell switches, so steps of up to 2 ns between them are enough; at 3 or 5 ns
+* a cell's bitline split at the strobe moved by 20 to 40 mV.
+tran 1n 4.50u 0 2n
 let half = $vddv / 2
 let wmax = 0
 let bump = 0

@@ -67,8 +67,8 @@ read_bump_max_mv         highest low-node level in a transient read
 read_split_min_mv        smallest bitline split at the strobe
 =======================  ==================================================================
 
-A run takes 1.5 to 2 minutes of one core, of which 15 s is netlist expansion. The whole 16 x 16 array
-would have tested 256 cells a run, but its transient alone ran past 3.5 CPU minutes.
+A run takes about 1.5 minutes of one core (see Run time). The whole 16 x 16 array would have tested
+256 cells a run, but its transient alone ran past 3.5 CPU minutes.
 
 Results
 -------
@@ -113,6 +113,67 @@ holds there, but this is the corner to watch if the cell or the read timing ever
 The limits are the project's own rows ``cell_write_errors``, ``cell_read_errors`` (both 0),
 ``cell_write_time`` (at most 10 ns), ``cell_write_margin`` (at least 300 mV) and
 ``cell_read_margin`` (at least 200 mV), with the reasons beside them in the configuration.
+
+Run time
+--------
+
+The profile is of tt sample 1 (schematic): the deck that ``signoff sim signoff/avertbitloss.toml
+cell_margin --corner tt,ff_hot --samples 2`` writes, run again in plain ngspice with ``rusage``
+after each analysis, the bench before and after the change side by side on a shared machine. Time
+points and Newton iterations do not depend on the machine's load; CPU seconds move by 10 to 20 %
+from run to run.
+
+=====================  ======================  ======================
+analysis               before                  after
+                       points, iterations, s   points, iterations, s
+=====================  ======================  ======================
+write ramps, 2 passes  697, 5517, 18.0         697, 5517, 14.9
+N-curves, 2 passes     1176, 4092, 12.3        1176, 4092, 11.5
+transient, 4.5 us      7542, 28440, 74.5       5691, 22462, 57.0
+whole run (CPU)        105.9 s                 84.7 s
+=====================  ======================  ======================
+
+Netlist loading, the operating point and the measures take about 1 s together. ngspice limits a
+transient's step to its print step unless told otherwise, so the 4.5 us transient placed a point
+every nanosecond even where nothing moved. Every input edge is a breakpoint, after which ngspice
+cuts the step to a tenth of the distance to the next breakpoint, so the steps stay short wherever a
+cell switches. The transient now allows steps of up to 2 ns. Other levers were tried on tt samples 1
+and 2 and left out:
+
+* A limit of 3 or 5 ns gave about 5200 or 4800 points, but a cell's bitline split at the strobe
+  moved by 20 to 40 mV.
+* A limit of 2 or 5 ns on the static ramps moved the wordline and N-curve margins by up to 14 mV, so
+  the ramps keep 1 ns.
+* KLU took 8.3 Newton iterations a point in the transient against 3.8, and bypass saved nothing.
+* A truncation tolerance (trtol) of 1 or 3 instead of 7 gave many more points and raised the
+  transient read bump from 148 to 207 mV. The transient read figures thus depend on the truncation
+  tolerance more than on the step limit. The bench keeps ngspice's default.
+
+A run still takes more than a minute of one core.
+
+Figures from ``signoff sim signoff/avertbitloss.toml cell_margin --corner tt,ff_hot --samples 2
+-j 2`` before and after the change (schematic):
+
+=======================  ===========  ===========  ===============  ===============
+figure                   tt 1 before  tt 1 after   ff_hot 1 before  ff_hot 1 after
+=======================  ===========  ===========  ===============  ===============
+write_errors             0            0            0                0
+read_errors              0            0            0                0
+write_time_max_ns        0.355        0.319        0.145            0.006
+write_wl_margin_mv       554.6        554.6        702.3            702.3
+read_snm_min_mv          480.9        480.9        444.2            444.2
+read_trip_margin_mv      612.61       612.64       612.01           612.03
+read_bump_max_mv         155.50       155.50       171.55           171.55
+read_split_min_mv        1801.9       1801.5       1974.6           1974.5
+=======================  ===========  ===========  ===============  ===============
+
+The ramp margins, read on 1 ns steps (9 mV at tt, 9.9 mV at ff_hot), did not move. The write time
+is counted on the transient's own time points, which lie 0.1 to 0.3 ns apart at the wordline input
+edge. At ff_hot the nodes cross within the first of these steps, so the figure is half a step, and
+it went from 0.145 to 0.006 ns with the new step history. The read bump is the highest time point
+of a sharp peak and moved by up to 4 mV (tt sample 2, 148.1 to 152.1 mV); every other figure of
+tt sample 2 and ff_hot sample 2 moved by less than 0.4 mV. The results table above comes from the
+bench with the 1 ns limit.
 
 Retention voltage
 -----------------
