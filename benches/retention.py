@@ -50,26 +50,19 @@ LEAKAGE_OPTIONS = DC_OPTIONS
 TRAN_OPTIONS = "option rshunt=1e15 abstol=1e-17 bypass=0"
 TRAN_MAX_STEP = "100n"
 
-# Canary test at the target rail, a transient of its own: RESET, then HOLD for the eight cycles in
-# which the controller's search must see a flag. The sequence's stimulus starts after it, so
-# that the test's transient meets no source edge but its own.
-T_TRIAL_HOLD = 1e-6
-T_TRIAL_END = 9e-6
-
 # timeline, seconds
-T_START = 9e-6
-T_RESET_END = T_START + 2e-6
-T_WRITE_A = T_START + 2.2e-6
-T_SLEEP_A = T_START + 4e-6
-T_WAKE_A = T_START + 99e-6
-T_READ_A = T_START + 103e-6
-T_WRITE_B = T_START + 105e-6
-T_SLEEP_B = T_START + 107e-6
-T_WAKE_B = T_START + 135e-6
-T_READ_B = T_START + 138e-6
-T_END = T_START + 140e-6
-STANDBY_WINDOW = (T_START + 125e-6, T_START + 135e-6)
-HELD_WINDOW = (T_START + 89e-6, T_START + 99e-6)
+T_RESET_END = 2e-6
+T_WRITE_A = 2.2e-6
+T_SLEEP_A = 4e-6
+T_WAKE_A = 99e-6
+T_READ_A = 103e-6
+T_WRITE_B = 105e-6
+T_SLEEP_B = 107e-6
+T_WAKE_B = 135e-6
+T_READ_B = 138e-6
+T_END = 140e-6
+STANDBY_WINDOW = (125e-6, 135e-6)
+HELD_WINDOW = (89e-6, 99e-6)
 
 READ_THRESHOLD = 0.1
 
@@ -223,8 +216,6 @@ def netlist(header, cells, vdd, vref):
         "* Every DC analysis starts from forced bench states, where the plain Newton start never",
         "* converged, so operating points go straight to gmin stepping, in large steps.",
         ".option noopiter gminfactor=1000",
-        "* no listing of the initial transient solution, whose node 'error' would read as an error",
-        ".option noinit",
         "",
         "* array and IP",
         f"xarr {word('wl', ROWS)} {word('bl', COLUMNS)} {word('blb', COLUMNS)} varray_cells 0 sram_array",
@@ -244,7 +235,7 @@ def netlist(header, cells, vdd, vref):
         "Rref vref_source vref 100",
         "",
         "* clock and pins",
-        f"Vclk clk_source 0 pulse(0 {vdd} {T_START + 0.5e-6:.10g} 2n 2n 0.498u 1u)",
+        f"Vclk clk_source 0 pulse(0 {vdd} 0.5u 2n 2n 0.498u 1u)",
         "Rclk clk_source clk 100",
         f"Vrstn rst_n_source 0 pwl(0 0 {T_RESET_END} 0 {T_RESET_END + 2e-9} {vdd})",
         "Rrstn rst_n_source rst_n 100",
@@ -254,10 +245,10 @@ def netlist(header, cells, vdd, vref):
         "Vrecal recal_source 0 0",
         "Rrecal recal_source recal 100",
         "",
-        "* trim pins, static in each transient",
-        "Vtrimset trim_set 0 0",
-        f"Vphase phase 0 dc 0 pwl(0 0 {T_TRIAL_HOLD} 0 {T_TRIAL_HOLD + 2e-9} 1)",
-        "Btrimcode trim_code 0 V = max(v(trim_set), 0)",
+        "* trim pins, static in the sequence; the canary test steps them with the phase",
+        "Vtrimset trim_set 0 -1",
+        "Vphase phase 0 0",
+        "Btrimcode trim_code 0 V = v(trim_set) < 0 ? floor(v(phase)/3 + 1e-6) : v(trim_set)",
     ]
     for k in range(4):
         lines.append(f"Btrim{k} trim{k}_source 0 V = {vdd} * {bit('trim_code', k)}")
@@ -272,14 +263,16 @@ def netlist(header, cells, vdd, vref):
         lines.append(f"V{name} {name}_source 0 pwl({wave.pwl(vdd)})")
         lines.append(f"R{name} {name}_source {name} 100")
 
+    # Each canary test code takes three phase points: RESET at the rail, then HOLD twice.
+    step = "(v(phase) - 3*floor(v(phase)/3 + 1e-6))"
     lines += [
         "",
         "* forcing for the butterflies, the canary test and the leakage, open in the transient",
         f"Vfhigh force_high 0 {vdd}",
         "Vflow force_low 0 0",
         "Vfrail force_rail 0 0.9",
-        f"Bfrst force_rst 0 V = v(phase) < 0.5 ? {vdd} : 0",
-        f"Bfrstb force_rstb 0 V = v(phase) < 0.5 ? 0 : {vdd}",
+        f"Bfrst force_rst 0 V = {step} < 0.5 ? {vdd} : 0",
+        f"Bfrstb force_rstb 0 V = {step} < 0.5 ? 0 : {vdd}",
         f"Rfarray force_array varray {OPEN}",
         f"Rfactg force_high xip.actg {OPEN}",
         f"Rfhen force_low xip.hen {OPEN}",
@@ -482,26 +475,20 @@ def worst_cell(spice, folder, low, high):
 # Canary test at the target rail
 
 def canary_fails(spice, code, vdd):
-    """RESET at the target rail, then HOLD, at one trim code; True when a canary flags within the HOLD.
-
-    A DC test of the same states left Newton on a canary's saddle (both nodes near the middle) on
-    most mismatch dice, and it gave no decision time, so the test is a short transient.
-    """
+    """RESET at the target rail, then HOLD twice, at one trim code; True when a canary fails."""
     flags = " + ".join(f"v(xip.fail{k})" for k in range(6))
-    output = spice.command(f"alter vtrimset dc = {code}\n{TRAN_OPTIONS}\n"
-                           f"tran 20n {T_TRIAL_END} 0 {TRAN_MAX_STEP}\n{DC_OPTIONS}\n"
-                           f"let flagsum = {flags}\nmeas tran trial_flags find flagsum at={T_TRIAL_END - 0.01e-6:.10g}\n"
-                           "destroy all")
-    return printed(output, "trial_flags") > vdd / 2
+    output = spice.command(f"alter vtrimset dc = {code}\ndc vphase 0 2 1\nlet flagsum = {flags}\n"
+                           "print flagsum[2]\ndestroy all")
+    spice.points += 3
+    return printed(output, "flagsum[2]") > vdd / 2
 
 
 def trim_search(spice, target, vdd):
-    flags = " ".join(f"v(xip.fail{k})" for k in range(6))
     spice.command("\n".join([DC_OPTIONS, alter_all(CANARY_FORCE, STIFF), f"alter vfrail dc = {target:.4f}",
-                              f"alter vbfmode dc = {MODE_PATTERN}", "delete all", f"save {flags}"]))
+                              f"alter vbfmode dc = {MODE_PATTERN}"]))
     (trim, reached), tried = search_trim(lambda code: canary_fails(spice, code, vdd))
     spice.command("\n".join([alter_all(CANARY_FORCE, OPEN), f"alter vbfmode dc = {MODE_OPEN}",
-                              "alter vtrimset dc = 0", "delete all", "save all"]))
+                              "alter vtrimset dc = -1"]))
     return trim, reached, tried
 
 

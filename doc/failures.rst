@@ -246,17 +246,25 @@ smallest step of -22 mV (schematic, tt, ``signoff sim signoff/avertbitloss.toml 
 Trim test landing on the canary's saddle
 ----------------------------------------
 
-The trim's canary test was a DC analysis: RESET at the target rail, then HOLD. On most mismatch
-dice Newton left the RESET state for a point with both storage nodes near the middle (0.14 and
-0.15 V at a 0.30 V rail), the cell's unstable saddle, and the comparator read it as a failure at
-every code. The trim came out at code 0 on most dice, while in the transient the same canary at
-code 0 held at 0.31 V (tt sample 1, ``signoff sim signoff/avertbitloss.toml retention --corner tt
---samples 2``, canary nodes saved from the sequence). Holding each canary's nodes through a
-conductance that was released in decades gave consistent DC answers, but a DC answer carries no
-decision time.
-Fix: each trial is a 9 us transient, RESET for 1 us and HOLD for 8 us, read at its end, the
-window in which the controller's search must see a flag. On tt samples 1 and 2 no code then
-flags at the target (trim 15, ``trim_reached = 0``). At code 15 the high node of a canary 145 mV
-below its static failure sags by only 4 mV/us, because the stress load (tens of picoamperes on
-these dice) discharges the extracted storage and VVDD wiring, so the flag would come some 20 us
-into HOLD. This is the canary_decision_tt item in ``signoff/pending``.
+The trim's canary test is a DC analysis: RESET at the target rail, then HOLD. On most mismatch
+dice Newton leaves the RESET state for a point with both storage nodes near the middle (0.14 and
+0.15 V at a 0.30 V rail), the cell's unstable saddle, and the comparator reads it as a failure at
+every code. The trim then comes out at code 0, while in the transient the same canary at code 0
+holds at 0.31 V (tt sample 1, ``signoff sim signoff/avertbitloss.toml retention --corner tt
+--samples 2``, canary nodes saved from the sequence). Plain ngspice runs on that die's deck showed
+two ways out, and neither is in the bench yet:
+
+- Holding each canary's nodes through a conductance released in decades from 1 mS to 1e-14 S
+  gives consistent DC answers (code 4 holds at 0.375 and 0.30 V, code 8 holds at 0.375 V and fails
+  at 0.30 V), but a DC answer carries no decision time.
+- A 9 us transient trial (RESET 1 us, HOLD 8 us, the window of the controller's search) read at
+  its end gives the answer the search will see. On tt samples 1 and 2 no code then flags at the
+  target (code 15 reached), because a canary 145 mV below its static failure sags by only 4 mV/us
+  on the extracted set. In the same ngspice session a transient before the sequence also stopped
+  the controller: after one 9 us trial, the d_cosim controller never raised CAL in the sequence
+  (CAL low at 16 and 19.5 us, against high without the trial), so its state carries over from one
+  transient analysis to the next.
+
+Not fixed: the trim stays the DC test until the canary flags within HOLD at tt
+(canary_decision_tt in ``signoff/pending``) and the trial can run without disturbing the
+controller.

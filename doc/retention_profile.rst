@@ -45,14 +45,11 @@ Trim
 
 The trim target is 70 mV above the worst cell at 27 C. The lowest code whose canary set fails
 there is found by bisection over the 16 codes, in four or five trials (``trim_codes_tried``). Each
-trial is a 9 us transient at its code, with the controls and the rail forced: RESET for 1 us at the
-target rail, then HOLD, and a canary fails when its flag is high 8 us into HOLD, the time in which
-the controller's search must see it. The failure voltage rises with the code, so a code that fails
-at the target is followed by failing codes only. The canary bench checks that order (its step_min
-row).
-
-The sequence's stimulus starts 9 us after time zero (``T_START``), so that the trial transients
-meet no clock, write or read edge. A trial takes about 120 time points.
+trial is one DC analysis of three points at its code: RESET at the target rail, then HOLD twice. The
+failure voltage rises with the code, so a code that fails at the target is followed by failing
+codes only. The canary bench checks that order (its step_min row). On most mismatch dice this DC
+test lands on the canary's saddle and reads a failure at every code (``failures.rst``), so it is
+not yet a trim.
 
 Sequence
 ~~~~~~~~
@@ -205,6 +202,33 @@ The 4 and 5 CPU minutes of the budget are therefore not reached. Getting there n
 transient time points, which means a change to the stimulus (a clock stopped during the holds, or a
 shorter sequence) or a smaller netlist in the transient, and those are decisions for the plan, not
 for the bench. Bypass would be worth its fifth again once the bit cell's margins are settled.
+
+Where an iteration goes
+~~~~~~~~~~~~~~~~~~~~~~~
+
+A second set of plain ngspice runs took the deck of the nominal tt die (extracted canary set) from
+``signoff sim signoff/avertbitloss.toml retention --corner tt --samples 0`` and ran the first 4 or
+12 us of the sequence with ``rusage all``. Loading the devices is three quarters of the analysis
+time (130 of 172 s over 12 us, 6,524 iterations), factoring 18 s and solving 5 s. An iteration
+costs about 20 ms with the array and about 10 ms without it (the same 12 us with ``xarr`` taken out),
+so the 1,536 array transistors and the rest of the netlist (IP, interface cells, periphery) cost
+about the same. Each change below was run on the same window and compared with the plain run:
+
+===============================================  ==========================================
+change                                           effect
+===============================================  ==========================================
+bypass on, abstol 1e-17                          load time -17 % over 12 us, same points
+maximum step 1 us in place of 100 ns             points -2 % (17 in place of 18 a half period)
+abstol 1e-12                                     no change in points or iterations
+Gear integration                                 points +54 %, time +61 %
+cell forcing sources taken out                   time -5 % (not possible in one session)
+clock from a smooth behavioural source           5 points a half period, but the 2 ns edge
+                                                 then falls between time points, so it was
+                                                 not kept
+===============================================  ==========================================
+
+Without the array the 12 us still took 98 s, so even a transient of the IP alone would not meet
+the budget with this stimulus.
 
 In CI
 -----

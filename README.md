@@ -53,8 +53,9 @@ come from the same run. The canary set's own configuration (`signoff/canary_set.
 and LVS and holds its decision row at ff_hot and fs_hot.
 
 In that run the search stored code 1, the lowest code, on every die but one (fs_hot sample 2 stored code 11). The 27 C trim (a DC test
-of the canary set at 70 mV above the die's worst cell) picked code 0 on most dice, while in the
-transient search no trial was flagged, so the rail sat at 0.31 V. That holds the tt, ss_cold and
+of the canary set at 70 mV above the die's worst cell) picked code 0 on most dice, because its
+HOLD point lands on a canary's saddle (`doc/failures.rst`), while in the transient search no trial
+was flagged, so the rail sat at 0.31 V. That holds the tt, ss_cold and
 sf_hot dice but leaves the tt samples 3 to 16 mV above their worst cell, and it loses data at
 ff_hot and fs_hot, whose worst cells lie at 0.36 and 0.52 V at 70 C. On the drawn set a canary
 flags slowly at tt (``doc/canary_layout.rst``), and the fs dice lie above the canary's highest
