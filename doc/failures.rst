@@ -263,7 +263,8 @@ two ways out, and neither is in the bench yet:
   on the extracted set. In the same ngspice session a transient before the sequence also stopped
   the controller: after one 9 us trial, the d_cosim controller never raised CAL in the sequence
   (CAL low at 16 and 19.5 us, against high without the trial), so its state carries over from one
-  transient analysis to the next.
+  transient analysis to the next. ngspice's ``reset`` between the two analyses left no circuit to
+  simulate.
 
 Not fixed: the trim stays the DC test until the canary flags within HOLD at tt
 (canary_decision_tt in ``signoff/pending``) and the trial can run without disturbing the

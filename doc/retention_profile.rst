@@ -227,6 +227,22 @@ clock from a smooth behavioural source           5 points a half period, but the
                                                  not kept
 ===============================================  ==========================================
 
+Bypass was then tried on whole runs. ``signoff sim signoff/avertbitloss.toml retention --corner
+tt --samples 2`` on the committed bench and on a copy with bypass in the sequence (extracted
+canary set, the same three dice) gave:
+
+==============  =================================  =================================
+die             committed bench                    bypass in the sequence
+==============  =================================  =================================
+nominal         0 errors, rail 313.53 mV, 1,109 s  0 errors, rail 313.52 mV, 904 s
+sample 1        0 errors, rail 307.95 mV, 1,133 s  0 errors, rail 307.95 mV, 973 s
+sample 2        0 errors, rail 320.64 mV, 1,151 s  24 errors, rail 320.64 mV, 987 s
+==============  =================================  =================================
+
+The code (1), cal_cycles (74), standby current and leak_ratio agree to their last digit, but
+sample 2, whose rail sits 16 mV above its worst cell, reads 24 bits wrong with bypass. Bypass
+stays off until the rail margins are met.
+
 Without the array the 12 us still took 98 s, so even a transient of the IP alone would not meet
 the budget with this stimulus.
 
