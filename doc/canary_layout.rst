@@ -111,3 +111,14 @@ one LSB to 6 us at ff_hot and fs_hot, where it binds, and the tt figures stand i
 ``signoff/pending``. A canary drawn as one compact cell, with its storage nodes wired in local
 interconnect instead of through the channel, is the fix we expect to bring the nodes under
 2 fF. It is not drawn yet.
+
+On mismatch dice it is slower still. A plain ngspice run of tt sample 1's retention deck, with the
+canary set's controls and rail forced (RESET for 1 us at 0.375 V, then HOLD, code 15), shows the
+high node of canary 0 at 0.283 V 1 us into HOLD and at 0.253 V 8 us into it, a sag of about
+4 mV/us, while on the nominal die this code fails statically at 0.52 V (``canary_map.rst``). The header is off at this code, so the load
+discharges the storage node and VVDD together, some 15 to 20 fF of extracted wiring, with a
+current of a few tens of picoamperes. The comparator flags once the high node is about 0.17 V
+above the low one, which this canary would reach some 20 us into HOLD. A flag within HOLD at tt
+therefore needs either storage and VVDD nodes of a few femtofarads (a compact canary cell wired in
+local interconnect) or a stress load several times stronger, with the trim range moved to keep
+code 0 below 0.31 V.

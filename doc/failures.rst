@@ -259,7 +259,8 @@ two ways out, and neither is in the bench yet:
   at 0.30 V), but a DC answer carries no decision time.
 - A 9 us transient trial (RESET 1 us, HOLD 8 us, the window of the controller's search) read at
   its end gives the answer the search will see. On tt samples 1 and 2 no code then flags at the
-  target (code 15 reached), because a canary 145 mV below its static failure sags by only 4 mV/us
+  target (code 15 reached), because at code 15, about 145 mV below the nominal die's static failure, a canary's high node sags by only
+  4 mV/us
   on the extracted set. In the same ngspice session a transient before the sequence also stopped
   the controller: after one 9 us trial, the d_cosim controller never raised CAL in the sequence
   (CAL low at 16 and 19.5 us, against high without the trial), so its state carries over from one
