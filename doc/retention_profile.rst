@@ -250,12 +250,11 @@ In CI
 -----
 
 The clean-clone CI run of ``.ci/run`` (``signoff run signoff/avertbitloss.toml``, schematic array
-with the extracted canary set) gives these step times for the nominal tt die, one core a run:
-load 15 s, 27 C butterflies 53 s, trim 38 s, sequence 1,123 s, leakage 7 s, 1,209 s of CPU in
-all. The samples took 1,220 to 1,350 s of CPU. Each run holds about 2 GB of memory, so a machine
-of 24 GB runs at most about ten of them at once; signoff runs as many as there are cores.
+with the extracted canary set) took 1,076 s of CPU for the nominal tt die and 1,099 to 1,508 s for
+the samples, one core a run. ss_cold sample 2 gave no figure: it ran past the 35-minute limit in
+its 0 C butterfly pass. Each run holds about 2 GB of memory, so a machine of 24 GB runs at most
+about ten of them at once, and signoff runs as many as there are cores.
 
-With 16 runs of about 21 CPU minutes, the retention bench alone needs about 340 CPU minutes, so
-the whole of CI needs about 400. On 8 cores that is about an hour of wall time, inside CI's 120
-minutes, and on 2 cores it would be over three hours. This stands in ``signoff/pending`` as
-``retention_time``.
+The retention bench's 16 runs spanned 319 minutes of run time, and the whole of CI took 370 CPU
+minutes (bash ``times``) and 3,830 s of wall time on 8 cores. On 2 cores it would take over three
+hours. This stands in ``signoff/pending`` as ``retention_time``.
