@@ -178,8 +178,9 @@ findings R15 to R22.
      - serious
      - The butterflies run as one DC analysis a pass and the trim as a bisection, which cut
        them from about 1,040 s to 90 s a run. The sequence transient still takes about
-       1,100 s, so a run is about 20 CPU minutes against the plan's 4 to 5
-       (``retention_profile.rst``). Not met.
+       1,000 s, so a run is 18 to 25 CPU minutes against the plan's 4 to 5, and CI takes
+       about 370 CPU minutes. Bypass, a larger step limit, a looser abstol and Gear
+       integration each save at most a fifth or cost more (``retention_profile.rst``). Not met.
      - ``.ci/run`` prints each bench's minutes and its own wall time. ``retention_time`` in
        ``signoff/pending``.
    * - R19
