@@ -258,3 +258,9 @@ about ten of them at once, and signoff runs as many as there are cores.
 The retention bench's 16 runs spanned 319 minutes of run time, and the whole of CI took 370 CPU
 minutes (bash ``times``) and 3,830 s of wall time on 8 cores. On 2 cores it would take over three
 hours. This stands in ``signoff/pending`` as ``retention_time``.
+
+ss_cold sample 2 was run once more with ``signoff sim signoff/avertbitloss.toml retention --corner
+ss_cold --samples 2``. Its 0 C coarse pass (0.45 V down to 0.15 V in 60 mV steps, four points a
+half-curve, 60 DC points) had not finished 14 minutes after it started, while sample 1 of the same
+run took 74 s for all of its 0 C butterflies. The sequence before it had run normally (44,551
+iterations, 9,855 time points). The run was stopped there, so which points crawl is not known yet.
