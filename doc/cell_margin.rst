@@ -67,7 +67,7 @@ read_bump_max_mv         highest low-node level in a transient read
 read_split_min_mv        smallest bitline split at the strobe
 =======================  ==================================================================
 
-A run takes about 1.5 minutes of one core (see Run time). The whole 16 x 16 array would have tested
+A run takes about 1.4 minutes of one core (see Run time). The whole 16 x 16 array would have tested
 256 cells a run, but its transient alone ran past 3.5 CPU minutes.
 
 Results
@@ -173,7 +173,8 @@ edge. At ff_hot the nodes cross within the first of these steps, so the figure i
 it went from 0.145 to 0.006 ns with the new step history. The read bump is the highest time point
 of a sharp peak and moved by up to 4 mV (tt sample 2, 148.1 to 152.1 mV); every other figure of
 tt sample 2 and ff_hot sample 2 moved by less than 0.4 mV. The results table above comes from the
-bench with the 1 ns limit.
+bench with the 1 ns limit. The clean-clone CI run with the 2 ns limit (three samples at every
+corner, schematic) gave the same smallest margins, 384.8 mV for a write and 315.2 mV for a read.
 
 Retention voltage
 -----------------
