@@ -66,6 +66,13 @@ HELD_WINDOW = (89e-6, 99e-6)
 
 READ_THRESHOLD = 0.1
 
+# Trim test: RESET, then HOLD while the canary nodes are let go from 1 mS to 1e-14 S and
+# left free for two more points. A plain DC HOLD from RESET lands Newton on the canary's
+# saddle on most mismatch dice, which reads as a failure at every code.
+HOLD_LOG_SIEMENS = -3
+RELEASE_DECADES = 12
+TRIAL_POINTS = RELEASE_DECADES + 2
+
 # Levels above the listed cells, read once so that the run sees one text
 PARENTS = ("spice/sram_array.spice", "spice/avertbitloss.spice",
            "spice/interface.spice", "benches/periphery.spice")
@@ -248,7 +255,7 @@ def netlist(header, cells, vdd, vref):
         "* trim pins, static in the sequence; the canary test steps them with the phase",
         "Vtrimset trim_set 0 -1",
         "Vphase phase 0 0",
-        "Btrimcode trim_code 0 V = v(trim_set) < 0 ? floor(v(phase)/3 + 1e-6) : v(trim_set)",
+        f"Btrimcode trim_code 0 V = v(trim_set) < 0 ? floor(v(phase)/{TRIAL_POINTS} + 1e-6) : v(trim_set)",
     ]
     for k in range(4):
         lines.append(f"Btrim{k} trim{k}_source 0 V = {vdd} * {bit('trim_code', k)}")
@@ -263,8 +270,9 @@ def netlist(header, cells, vdd, vref):
         lines.append(f"V{name} {name}_source 0 pwl({wave.pwl(vdd)})")
         lines.append(f"R{name} {name}_source {name} 100")
 
-    # Each canary test code takes three phase points: RESET at the rail, then HOLD twice.
-    step = "(v(phase) - 3*floor(v(phase)/3 + 1e-6))"
+    # Each canary test code takes TRIAL_POINTS phase points: RESET at the rail, then HOLD
+    # while the hold on the canary's nodes is released a decade a point.
+    step = f"(v(phase) - {TRIAL_POINTS}*floor(v(phase)/{TRIAL_POINTS} + 1e-6))"
     lines += [
         "",
         "* forcing for the butterflies, the canary test and the leakage, open in the transient",
@@ -284,7 +292,17 @@ def netlist(header, cells, vdd, vref):
         f"Rfholdb force_rst xip.holdb {OPEN}",
         f"Rfrst force_rst xip.rst {OPEN}",
         f"Rfrstb force_rstb xip.rstb {OPEN}",
+        "",
+        "* written state of the canaries for the trim test, held through a conductance that",
+        "* falls a decade each HOLD point, so that Newton leaves the state along its own branch",
+        "Vcanmode can_mode 0 0",
+        f"Bcanhold can_g 0 V = v(can_mode) * ({step} < {RELEASE_DECADES - 0.5} ?"
+        f" pow(10, {HOLD_LOG_SIEMENS} - {step}) : 0)",
     ]
+    for index in range(6):
+        high, low = ("q", "qb") if index < 3 else ("qb", "q")
+        lines.append(f"Bcanhigh{index} xip.xcan.{high}{index} 0 I = v(can_g) * (v(xip.xcan.{high}{index}) - v(force_rail))")
+        lines.append(f"Bcanlow{index} xip.xcan.{low}{index} 0 I = v(can_g) * v(xip.xcan.{low}{index})")
     lines += butterfly_schedule()
     for r, c in CELLS:
         group = "b" if checkerboard(r, c) else "a"
@@ -475,20 +493,24 @@ def worst_cell(spice, folder, low, high):
 # Canary test at the target rail
 
 def canary_fails(spice, code, vdd):
-    """RESET at the target rail, then HOLD twice, at one trim code; True when a canary fails."""
+    """RESET at the target rail, then HOLD with the canaries let go, at one trim code.
+
+    True when a canary has left its written state at the last point.
+    """
     flags = " + ".join(f"v(xip.fail{k})" for k in range(6))
-    output = spice.command(f"alter vtrimset dc = {code}\ndc vphase 0 2 1\nlet flagsum = {flags}\n"
-                           "print flagsum[2]\ndestroy all")
-    spice.points += 3
-    return printed(output, "flagsum[2]") > vdd / 2
+    last = TRIAL_POINTS - 1
+    output = spice.command(f"alter vtrimset dc = {code}\ndc vphase 0 {last} 1\nlet flagsum = {flags}\n"
+                           f"print flagsum[{last}]\ndestroy all")
+    spice.points += TRIAL_POINTS
+    return printed(output, f"flagsum[{last}]") > vdd / 2
 
 
 def trim_search(spice, target, vdd):
     spice.command("\n".join([DC_OPTIONS, alter_all(CANARY_FORCE, STIFF), f"alter vfrail dc = {target:.4f}",
-                              f"alter vbfmode dc = {MODE_PATTERN}"]))
+                              f"alter vbfmode dc = {MODE_PATTERN}", "alter vcanmode dc = 1"]))
     (trim, reached), tried = search_trim(lambda code: canary_fails(spice, code, vdd))
     spice.command("\n".join([alter_all(CANARY_FORCE, OPEN), f"alter vbfmode dc = {MODE_OPEN}",
-                              "alter vtrimset dc = -1"]))
+                              "alter vcanmode dc = 0", "alter vtrimset dc = -1"]))
     return trim, reached, tried
 
 
