@@ -246,27 +246,27 @@ smallest step of -22 mV (schematic, tt, ``signoff sim signoff/avertbitloss.toml 
 Trim test landing on the canary's saddle
 ----------------------------------------
 
-The trim's canary test is a DC analysis: RESET at the target rail, then HOLD. On most mismatch
-dice Newton leaves the RESET state for a point with both storage nodes near the middle (0.14 and
-0.15 V at a 0.30 V rail), the cell's unstable saddle, and the comparator reads it as a failure at
-every code. The trim then comes out at code 0, while in the transient the same canary at code 0
-holds at 0.31 V (tt sample 1, ``signoff sim signoff/avertbitloss.toml retention --corner tt
---samples 2``, canary nodes saved from the sequence). Plain ngspice runs on that die's deck showed
-two ways out, and neither is in the bench yet:
+The trim's canary test was a DC analysis: RESET at the target rail, then HOLD. On most mismatch
+dice Newton left the RESET state for a point with both storage nodes near the middle (0.14 and
+0.15 V at a 0.30 V rail), the cell's unstable saddle, and the comparator read it as a failure at
+every code. The trim then came out at code 0, while in the transient the same canary at code 0
+held at 0.31 V (tt sample 1, ``signoff sim signoff/avertbitloss.toml retention --corner tt
+--samples 2``, canary nodes saved from the sequence).
 
-- Holding each canary's nodes through a conductance released in decades from 1 mS to 1e-14 S
-  gives consistent DC answers (code 4 holds at 0.375 and 0.30 V, code 8 holds at 0.375 V and fails
-  at 0.30 V), but a DC answer carries no decision time.
-- A 9 us transient trial (RESET 1 us, HOLD 8 us, the window of the controller's search) read at
-  its end gives the answer the search will see. On tt samples 1 and 2 no code then flags at the
-  target (code 15 reached), because at code 15, about 145 mV below the nominal die's static failure, a canary's high node sags by only
-  4 mV/us
-  on the extracted set. In the same ngspice session a transient before the sequence also stopped
-  the controller: after one 9 us trial, the d_cosim controller never raised CAL in the sequence
-  (CAL low at 16 and 19.5 us, against high without the trial), so its state carries over from one
-  transient analysis to the next. ngspice's ``reset`` between the two analyses left no circuit to
-  simulate.
+A 9 us transient trial (RESET 1 us, HOLD 8 us, the window of the controller's search) read at its
+end was tried first. On tt samples 1 and 2 no code then flagged at the target, because at code 15,
+about 145 mV below the nominal die's static failure, a canary's high node sags by only 4 mV/us on
+the extracted set. In the same ngspice session a transient before the sequence also stopped the
+controller: after one 9 us trial, the d_cosim controller never raised CAL in the sequence (CAL low
+at 16 and 19.5 us, against high without the trial), so its state carries over from one transient
+analysis to the next. ngspice's ``reset`` between the two analyses left no circuit to simulate.
 
-Not fixed: the trim stays the DC test until the canary flags within HOLD at tt
-(canary_decision_tt in ``signoff/pending``) and the trial can run without disturbing the
-controller.
+Fix: the DC trial holds each canary's high node at the rail and its low node at 0 V through a
+conductance that falls a decade a point, from 1 mS to 1e-14 S, and reads the comparators two
+points after it is gone (``retention_profile.rst``). The trims of the mismatch dice now come out
+at 9 and 7 (tt samples 1 and 2), 8, 7 and 8 (ff_hot) and 4 to 6 (sf_hot) in place of 0, and the
+nominal tt die keeps code 2. At ff_hot the search then stores codes 10, 10 and 7 in place of 1, and
+the samples read 0, 1 and 6 bits wrong in place of 43 to 56 (``signoff sim
+signoff/avertbitloss.toml retention --corner ff_hot --samples 3``, extracted canary set). At tt
+and sf_hot the search still stores code 1, because no trial is flagged within HOLD there
+(canary_decision_tt in ``signoff/pending``).

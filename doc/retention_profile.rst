@@ -45,11 +45,16 @@ Trim
 
 The trim target is 70 mV above the worst cell at 27 C. The lowest code whose canary set fails
 there is found by bisection over the 16 codes, in four or five trials (``trim_codes_tried``). Each
-trial is one DC analysis of three points at its code: RESET at the target rail, then HOLD twice. The
-failure voltage rises with the code, so a code that fails at the target is followed by failing
-codes only. The canary bench checks that order (its step_min row). On most mismatch dice this DC
-test lands on the canary's saddle and reads a failure at every code (``failures.rst``), so it is
-not yet a trim.
+trial is one DC analysis of 14 points at its code. The first point is RESET at the target rail.
+In the other 13 the canaries are in HOLD, and each canary's high node is held at the rail and its
+low node at 0 V through a conductance that falls a decade a point, from 1 mS to 1e-14 S, and is
+then gone for the last two points. A canary that the rail cannot hold leaves its written state on
+its own branch, and the comparators are read at the last point. The failure voltage rises with the
+code, so a code that fails at the target is followed by failing codes only. The canary bench
+checks that order (its step_min row).
+
+A plain DC HOLD from RESET, the test before this one, landed Newton on the canary's saddle on most
+mismatch dice and read a failure at every code (``failures.rst``).
 
 Sequence
 ~~~~~~~~
@@ -245,6 +250,51 @@ stays off until the rail margins are met.
 
 Without the array the 12 us still took 98 s, so even a transient of the IP alone would not meet
 the budget with this stimulus.
+
+Edges and breakpoints
+~~~~~~~~~~~~~~~~~~~~~
+
+Every corner of an independent source's waveform is a breakpoint. After a breakpoint ngspice takes
+a tenth of the shorter of its last step and the time to the next breakpoint, and then at most
+doubles the step. A 2 ns clock edge thus starts at 0.2 ns, leaves its end at about 0.1 ns and needs
+ten steps to reach the 100 ns limit again. The truncation error limits none of these steps in an
+idle half period. We tried to make edges cheaper, first in a small deck (a pulse into a resistor,
+10 us) and then in the first 12 us of the sequence (plain ngspice, tt, nominal die, extracted
+canary set, one write burst and twelve clock cycles):
+
+======================================================  ===========  ==========  =======
+change                                                  time points  iterations  CPU
+======================================================  ===========  ==========  =======
+none                                                    1,428        6,524       161 s
+clock edges of 10 ns in place of 2 ns                   1,390        6,268       162 s
+periphery edges of 5 ns in place of 1 ns                1,370        7,368       173 s
+bitlines keep their data from one written row to next   1,265        6,040       140 s
+all three                                               1,163        6,012       145 s
+======================================================  ===========  ==========  =======
+
+In the small deck, ``.option minbreak`` of 2.5 ns and 30 ns left the time points unchanged (69).
+XSPICE's ``square`` oscillator, whose corners are temporary breakpoints, took 536 time points
+where the pulse source took 375, because the step after each corner restarts near 10 ps. A clock
+from a behavioural source has no breakpoints, and a 100 ns step then went over a whole 2 ns edge,
+even with 50 fF on the pin.
+
+The fourth change, with the bitlines also kept precharged from one read to the next, then ran on
+whole runs (``signoff sim signoff/avertbitloss.toml retention --corner tt --samples 2``, three runs
+at once beside four others, extracted canary set). It took the sequence from about 10,100 to 9,100
+to 9,300 time points, but its CPU time stayed at 1,008 to 1,018 s, within the spread of a loaded
+machine. That run also had the trim test above. The nominal die and sample 1 gave the same held
+rail, code, bit errors, standby current and leak_ratio as the CI run to the last digit, while
+sample 2, whose rail sits 16 mV above its worst cell, read 58 bits wrong against none. That die's
+reads move with any change to the transient, as they did with bypass, so the stimulus was left as
+it was.
+
+With breakpoints on every edge, the sequence is bounded below by its 280 clock edges and 64 row
+accesses. At 14 to 18 time points an edge that is about 8,000 points, or some 800 s of CPU, against
+10,100 points and about 1,000 s now. The 74 calibration cycles alone, with HOLD 9 of every 12
+cycles because the canary decides slowly, take about 2,700 points. A run of 4 or 5 minutes would
+need the clock to stop while the controller waits (the holds and the bursts, about a fifth of the
+clock's points) and a canary that decides in fewer HOLD cycles, which also shortens the search.
+Both are changes to the plan.
 
 In CI
 -----
