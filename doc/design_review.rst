@@ -180,7 +180,11 @@ findings R15 to R22.
        them from about 1,040 s to 90 s a run. The sequence transient still takes about
        1,000 s, so a run is 18 to 25 CPU minutes against the plan's 4 to 5, and CI takes
        about 370 CPU minutes. Bypass, a larger step limit, a looser abstol and Gear
-       integration each save at most a fifth or cost more (``retention_profile.rst``). Not met.
+       integration each save at most a fifth or cost more. Cheaper clock and periphery edges
+       saved a tenth of the time points and no measurable CPU. With a breakpoint at every edge
+       the sequence cannot fall far below 8,000 time points, so the budget needs a clock that
+       stops while the controller waits and a canary that decides in fewer HOLD cycles, both
+       changes to the plan (``retention_profile.rst``). Not met.
      - ``.ci/run`` prints each bench's minutes and its own wall time. ``retention_time`` in
        ``signoff/pending``.
    * - R19
