@@ -8,7 +8,7 @@ cell margin: write and read of two array columns through the kit-cell periphery
 * supplies; the array is on VDD through its own switch, as in active mode
 VDD vdd_source 0 {vdd}
 RDD vdd_source vdd 0.5
-XACT vdd varray actg 0 act_sw
+XACT vdd varray actg act_sw
 VACTG actg_source 0 0
 RACTG actg_source actg 1k
 

@@ -12,7 +12,7 @@ xbias VREF VBN VDD VSS bias
 * standby rail
 xrdac VREF D0 D1 D2 D3 D4 D5 D0B D1B D2B D3B D4B D5B VSET VSS rail_dac
 xldo VSET VRAIL DIV DIV VDD VSS VBN LDOEN LDOENB CAL CALB ldo
-xact VDD VARRAY ACTG VSS act_sw
+xact VDD VARRAY ACTG act_sw
 xhold VRAIL VARRAY HEN HENB VDD VSS hold_sw
 
 * interface
