@@ -155,6 +155,8 @@ findings R15 to R22.
      - serious
      - The load is mirrored from four replica pull-ups held 0.12 V below VDD, and the header is
        four pull-up units, so both follow the pull-up (``canary_map.rst``, third attempt).
+       Once the trim test stopped landing on the canary's saddle, the ff_hot samples stored
+       codes 7 to 10, 17 to 50 mV above their worst cells at 70 C (``failures.rst``).
      - Canary bench ``vfail_code0_27c_mv``, ``vfail_code0_mv``, ``vfail_code15_27c_mv`` and
        ``vfail_code15_mv`` at every corner; rail_margin at every corner.
    * - R16
@@ -200,7 +202,10 @@ findings R15 to R22.
      - serious
      - The cell margin bench finds wide write and read margins at every corner in three samples
        (``cell_margin.rst``), so the cell is unchanged. The wrong reads of the retention bench
-       move with its solver settings (``failures.rst``), which points at the sequence transient.
+       move with its solver settings. One of them, on ff_hot sample 2, is a cell that flipped
+       while the hard-switched act_sw lifted VARRAY to VDD in under a nanosecond. A slow wake was
+       tried, and the transient's long steps between breakpoints then rang and lost every bit
+       of a die, so the cell nodes' time steps must be controlled first (``failures.rst``).
        Not fixed.
      - ``cell_margin`` rows at every corner with three samples; bit_errors.
    * - R21
