@@ -45,7 +45,12 @@ NODE_SIEMENS = 1e-3
 # saved nothing, and on a die without mismatch it made every butterfly point fall back to gmin
 # stepping. Bypass with abstol at 1e-12 made the transient a fifth faster but changed the reads
 # of a marginal tt sample (6 bit errors in place of 0), so the transient keeps abstol at 1e-17.
-DC_OPTIONS = "option rshunt=1e30 abstol=1e-17 bypass=0"
+# The butterflies allow 500 Newton iterations a DC point (itl2) where ngspice allows 50. At 0 C a
+# point where many cells flip takes up to about 150, and past the limit ngspice solves the whole
+# circuit again from scratch, by gmin stepping that gets the same limit for each step. On
+# ss_cold sample 2 such a restart ran for over half an hour. The other analyses keep the default.
+DC_OPTIONS = "option rshunt=1e30 abstol=1e-17 bypass=0 itl2=50"
+BUTTERFLY_OPTIONS = "option rshunt=1e30 abstol=1e-17 bypass=0 itl2=500"
 LEAKAGE_OPTIONS = DC_OPTIONS
 TRAN_OPTIONS = "option rshunt=1e15 abstol=1e-17 bypass=0"
 TRAN_MAX_STEP = "100n"
@@ -411,7 +416,7 @@ def butterfly_pass(spice, folder, supplies, points):
     length = 2 * points + 2
     count = len(supplies) * length
     spice.command("\n".join([
-        DC_OPTIONS,
+        BUTTERFLY_OPTIONS,
         alter_all(ARRAY_FORCE, STIFF),
         f"alter vbfmode dc = {MODE_BUTTERFLY}",
         f"alter vbfpoints dc = {points}",
@@ -424,7 +429,7 @@ def butterfly_pass(spice, folder, supplies, points):
     spice.command(f"dc vbfx 0 {count - 0.75} 1\n"
                   f"wrdata {sweep} v(bf_force) v(bf_supply) {' '.join(QB_NODES + Q_NODES)}\ndestroy all")
     spice.points += count
-    spice.command("\n".join([f"alter vbfmode dc = {MODE_OPEN}", alter_all(ARRAY_FORCE, OPEN),
+    spice.command("\n".join([DC_OPTIONS, f"alter vbfmode dc = {MODE_OPEN}", alter_all(ARRAY_FORCE, OPEN),
                               "delete all", "save all"]))
 
     lines = [line for line in sweep.read_text().splitlines() if line.strip()]
