@@ -180,8 +180,8 @@ findings R15 to R22.
      - serious
      - The butterflies run as one DC analysis a pass and the trim as a bisection, which cut
        them from about 1,040 s to 90 s a run. The sequence transient still takes about
-       1,000 s, so a run is 18 to 25 CPU minutes against the plan's 4 to 5, and CI takes
-       about 370 CPU minutes. Bypass, a larger step limit, a looser abstol and Gear
+       1,000 s, so a run is 18 to 30 CPU minutes against the plan's 4 to 5, and CI takes
+       370 to 456 CPU minutes. Bypass, a larger step limit, a looser abstol and Gear
        integration each save at most a fifth or cost more. Cheaper clock and periphery edges
        saved a tenth of the time points and no measurable CPU. With a breakpoint at every edge
        the sequence cannot fall far below 8,000 time points, so the budget needs a clock that

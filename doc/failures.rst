@@ -311,3 +311,18 @@ Not fixed: act_sw is back to the hard-switched gate. Before a soft wake can be j
 sequence transient needs its steps held on the cell nodes (a smaller chgtol, or Gear
 integration), which costs time points that CI does not have yet.
 
+Cold butterflies solved again from scratch
+------------------------------------------
+
+At ss_cold, sample 2's 0 C coarse butterfly pass (60 DC points) ran past the run's 35-minute limit
+twice, while sample 1 took 74 s for all of its 0 C butterflies. At a point where many cells flip at
+once, Newton needs up to about 150 iterations at 0 C. ngspice allows 50 (itl2), then solves the
+point again from scratch by gmin stepping, and each of those steps has the same limit, so one
+point could take tens of minutes.
+Fix: the butterfly analyses allow 500 iterations a point, and the trim and leakage keep ngspice's
+50. In the clean-clone CI run the 0 C butterflies of ss_cold samples 1, 2 and 3 took 113, 197 and
+226 s, and every sample gave its figures (worst cells 243.81, 242.23 and 247.77 mV, extracted
+canary set). Sample 3 still finished only two minutes inside the limit, because its 27 C
+butterflies and its sequence took 247 and 1,427 s with eight runs sharing the machine, so the
+retention bench's limit is now 45 minutes.
+

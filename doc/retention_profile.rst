@@ -80,13 +80,19 @@ Options of each analysis
 
 The deck keeps ``.option gmin=1e-18 abstol=1e-17 klu``, and each analysis sets the rest.
 
-=================  ============  =======  ======  ==========================================
-analysis           rshunt (Ohm)  abstol   bypass  reason
-=================  ============  =======  ======  ==========================================
-butterflies, trim  none          1e-17    off     picoamperes in a cell at ss and 0 C
-sequence           1e15          1e-17    off     as before, see above
-leakage            none          1e-17    off     the array's own current
-=================  ============  =======  ======  ==========================================
+=============  ============  =======  ======  ====  ==========================================
+analysis       rshunt (Ohm)  abstol   bypass  itl2  reason
+=============  ============  =======  ======  ====  ==========================================
+butterflies    none          1e-17    off     500   picoamperes in a cell at ss and 0 C
+trim           none          1e-17    off     50    as the butterflies, ngspice's own itl2
+sequence       1e15          1e-17    off           as before, see above
+leakage        none          1e-17    off     50    the array's own current
+=============  ============  =======  ======  ====  ==========================================
+
+A butterfly point where many cells flip at once takes up to about 150 Newton iterations at ss and
+0 C. Past ngspice's limit of 50 the point is solved again from scratch by gmin stepping, and each
+of those steps has the same limit, which is how ss_cold sample 2 spent over half an hour in one
+pass. The butterflies therefore allow 500.
 
 Operating points skip ngspice's plain Newton start (``noopiter``), which never converged on these
 forced states, and go straight to gmin stepping in steps of 1000 (``gminfactor``). At ff_hot,
@@ -299,18 +305,20 @@ Both are changes to the plan.
 In CI
 -----
 
-The clean-clone CI run of ``.ci/run`` (``signoff run signoff/avertbitloss.toml``, schematic array
-with the extracted canary set) took 1,076 s of CPU for the nominal tt die and 1,099 to 1,508 s for
-the samples, one core a run. ss_cold sample 2 gave no figure: it ran past the 35-minute limit in
-its 0 C butterfly pass. Each run holds about 2 GB of memory, so a machine of 24 GB runs at most
-about ten of them at once, and signoff runs as many as there are cores.
+In the last clean-clone CI run of ``.ci/run`` (``signoff run signoff/avertbitloss.toml``,
+schematic array with the extracted canary set) every one of the 16 retention runs gave its
+figures. They took 1,297 to 1,816 s of CPU, one core a run, against 1,076 to 1,508 s in the run
+before. The nominal tt die, whose trim, code and time points did not change, went from 1,076 to
+1,327 s, so most of the rise is the machine's load (eight runs at once, and other runs beside them
+for the first ten minutes), not the bench. ss_cold sample 3 was the slowest and finished two
+minutes inside the old limit of 35 minutes, which is why the limit is now 45. Each run holds about
+2 GB of memory, so a machine of 24 GB runs at most about ten of them at once, and signoff runs as
+many as there are cores.
 
-The retention bench's 16 runs spanned 319 minutes of run time, and the whole of CI took 370 CPU
-minutes (bash ``times``) and 3,830 s of wall time on 8 cores. On 2 cores it would take over three
-hours. This stands in ``signoff/pending`` as ``retention_time``.
+The retention bench's 16 runs spanned 401 minutes of run time, and the whole of CI took 456 CPU
+minutes (bash ``times``) and 3,950 s of wall time on 8 cores. On 2 cores it would take well over
+three hours. This stands in ``signoff/pending`` as ``retention_time``.
 
-ss_cold sample 2 was run once more with ``signoff sim signoff/avertbitloss.toml retention --corner
-ss_cold --samples 2``. Its 0 C coarse pass (0.45 V down to 0.15 V in 60 mV steps, four points a
-half-curve, 60 DC points) had not finished 14 minutes after it started, while sample 1 of the same
-run took 74 s for all of its 0 C butterflies. The sequence before it had run normally (44,551
-iterations, 9,855 time points). The run was stopped there, so which points crawl is not known yet.
+The ss_cold sample 2 run that ran past its limit in the run before spent its time in one 0 C
+coarse butterfly pass, where points were solved again from scratch by gmin stepping after 50
+Newton iterations (``failures.rst``). With 500 allowed, its 0 C butterflies took 197 s.

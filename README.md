@@ -33,9 +33,9 @@ not yet built, stand in `signoff/pending`.
 | row | limit | figure | run |
 |---|---|---|---|
 | function_tt (bit errors, tt, no mismatch) | 0 | 0 of 512 reads | CI, retention at tt, nominal die, extracted set |
-| bit_errors | 0 | 0 at tt, ss_cold and sf_hot; 43 to 56 at ff_hot; up to 256 at fs_hot (missed) | CI, retention, three samples a corner, extracted set |
-| rail_margin | 25 to 150 mV | 2.7 to 16 mV at tt (missed), 64 to 67 at ss_cold, 45 to 109 at sf_hot, -40 to -50 at ff_hot and about -200 at fs_hot (missed) | CI, retention, three samples a corner, extracted set |
-| cal_cycles | at most 80 | 74 at every corner (7 for a later sleep) | CI, retention, extracted set |
+| bit_errors | 0 | 0 at tt, ss_cold and sf_hot; 0 to 6 at ff_hot and 0 to 15 at fs_hot (missed) | CI, retention, three samples a corner, extracted set |
+| rail_margin | 25 to 150 mV | 2.7 to 16 mV at tt (missed), 64 to 79 at ss_cold, 45 to 109 at sf_hot, 17 to 50 at ff_hot and -30 to 29 at fs_hot (missed) | CI, retention, three samples a corner, extracted set |
+| cal_cycles | at most 80 | 74 at every corner and sample (7 for a later sleep) | CI, retention, extracted set |
 | standby_current | at most 5 uA | 2.54 uA | CI, retention at tt, nominal die, extracted set |
 | leak_ratio (stretch) | at most 0.1 | 0.18 (tt, nominal die) | CI, retention, extracted set |
 | canary_step_min | at least 2 mV | 6 (fs_hot) to 14 mV (ss_cold) | CI, canary bench at every corner, extracted set |
@@ -52,14 +52,15 @@ samples at each corner, and the nominal die at tt). The canary, ldo_loop and cel
 come from the same run. The canary set's own configuration (`signoff/canary_set.toml`) passes DRC
 and LVS and holds its decision row at ff_hot and fs_hot.
 
-In that run the search stored code 1, the lowest code, on every die but one (fs_hot sample 2 stored code 11). The 27 C trim (a DC test
-of the canary set at 70 mV above the die's worst cell) picked code 0 on most dice, because its
-HOLD point lands on a canary's saddle (`doc/failures.rst`), while in the transient search no trial
-was flagged, so the rail sat at 0.31 V. That holds the tt, ss_cold and
-sf_hot dice but leaves the tt samples 3 to 16 mV above their worst cell, and it loses data at
-ff_hot and fs_hot, whose worst cells lie at 0.36 and 0.52 V at 70 C. On the drawn set a canary
-flags slowly at tt (``doc/canary_layout.rst``), and the fs dice lie above the canary's highest
-code, so both the trim test and the search's flags need work before these rows can be met.
+In that run the 27 C trim (a DC test of the canary set at 70 mV above the die's worst cell, now
+released from its written state a decade at a time, `doc/failures.rst`) picked codes 4 to 9 on
+the tt, ss_cold, sf_hot and ff_hot samples and code 15 on the fs_hot samples. At ff_hot and fs_hot
+the search then stored codes 7 to 24, and ff_hot samples 1 and 2 and fs_hot sample 2 met
+rail_margin. At tt, ss_cold and sf_hot no trial of the search is flagged within HOLD, so every die
+stores code 1 (0.31 V). That holds the ss_cold and sf_hot dice, but leaves the tt samples only 3 to
+16 mV above their worst cell. The fs dice whose worst cell lies above 0.51 V at 70 C sit above the
+reach of code 15, and ff_hot sample 2 lost one bit at wake, when act_sw lifts VARRAY to VDD in
+under a nanosecond (`doc/failures.rst`).
 
 `doc/canary_map.rst` describes the canary and its map at every corner, `doc/canary_layout.rst` the
 drawn set, `doc/cell_margin.rst` the bit cell's margins, `doc/retention_profile.rst` the retention
@@ -94,7 +95,7 @@ and the tests with
     python3 -m pip install pytest numpy && python3 -m pytest -q tests
 
 `make` builds the generated netlists, the d_cosim library of the controller and the canary set's
-layout first. A retention run takes about 20 minutes of one core and about 2 GB of memory, and
+layout first. A retention run takes 20 to 30 minutes of one core and about 2 GB of memory, and
 `signoff sim` runs the three mismatch samples of the corner beside the nominal run, so keep the
 number of parallel runs within both the cores and the memory.
 
