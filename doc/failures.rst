@@ -315,8 +315,8 @@ Cold butterflies solved again from scratch
 ------------------------------------------
 
 At ss_cold, sample 2's 0 C coarse butterfly pass (60 DC points) ran past the run's 35-minute limit
-twice, while sample 1 took 74 s for all of its 0 C butterflies. At a point where many cells flip at
-once, Newton needs up to about 150 iterations at 0 C. ngspice allows 50 (itl2), then solves the
+twice, while sample 1 took 74 s for all of its 0 C butterflies. The point was at 0.21 V, where QB is
+forced to the supply and 57 cells flip together, and Newton needs up to about 150 iterations there. ngspice allows 50 (itl2), then solves the
 point again from scratch by gmin stepping, and each of those steps has the same limit, so one
 point could take tens of minutes.
 Fix: the butterfly analyses allow 500 iterations a point, and the trim and leakage keep ngspice's
@@ -324,5 +324,9 @@ Fix: the butterfly analyses allow 500 iterations a point, and the trim and leaka
 226 s, and every sample gave its figures (worst cells 243.81, 242.23 and 247.77 mV, extracted
 canary set). Sample 3 still finished only two minutes inside the limit, because its 27 C
 butterflies and its sequence took 247 and 1,427 s with eight runs sharing the machine, so the
-retention bench's limit is now 45 minutes.
+retention bench's limit is now 45 minutes. Sample 3 has three early sweep points that no iteration
+limit brings to converge from the previous point, and they now spend 500 iterations each before
+their restart, which is most of its longer 27 C pass. Forcing the canary set during the butterflies
+removed those points but made the first solve of every sweep three to four times dearer (plain
+runs of the bench's functions on that die's netlist), so it was left out.
 
