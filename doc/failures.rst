@@ -277,8 +277,8 @@ No flag in the search at tt with a trimmed canary
 With the released trim test, tt sample 1 is trimmed to code 9, whose canaries fail in DC at the
 0.375 V target (the hold on the high node gives way at 1e-11 S, a few pA). The search still
 stored code 1. A plain ngspice run of the first 80 us of the sequence on that die's deck (trim 9,
-canary nodes saved) shows why. At HOLD's start the high node drops by about 75 mV and the low node
-goes 50 mV below ground. In the trials at 0.377 and 0.337 V the high node then climbs back toward
+extracted canary set, canary nodes saved) shows why. At HOLD's start the high node drops by about
+75 mV and the low node goes 50 mV below ground. In the trials at 0.377 and 0.337 V the high node then climbs back toward
 the rail for the whole 9 us of HOLD (0.302 to 0.356 V, and 0.267 to 0.285 V), and at 0.317 and
 0.307 V, 55 to 65 mV below the static failure, it falls by only about 2 mV/us. Near its static
 failure the canary's net current is a few pA on some 15 to 20 fF, so it decides in hundreds of
@@ -292,15 +292,15 @@ A cell flipped at wake, and a soft wake that the transient cannot follow
 
 With the released trim, ff_hot sample 2 held its rail 50 mV above its worst cell and still read one
 bit wrong (row 0, column 4 of the inverse pattern). A plain ngspice run of that die's sequence with
-the cell's nodes saved shows the cell written, and held at 0.41 and 0.02 V for the whole hold. It
-flipped at wake, where act_sw, switched hard, lifts VARRAY from 0.41 to 1.98 V in under a
+the cell's nodes saved (extracted canary set) shows the cell written, and held at 0.41 and 0.02 V
+for the whole hold. It flipped at wake, where act_sw, switched hard, lifts VARRAY from 0.41 to 1.98 V in under a
 nanosecond: at 0.82 V its nodes stood at 0.61 and 0.16 V, and the low one won.
 
 A gate driver for act_sw was then tried, a long NMOS (0.42/20) pulling the switch's gate into a
-0.4 pF MIM cap, with a strong PMOS for turn-off. Alone, it lifted VARRAY in 35 ns at tt and 32 ns
-at ff_hot, after 110 and 50 ns in which the array floats. In the retention bench
-(``signoff sim signoff/avertbitloss.toml retention --corner ff_hot --samples 3`` and ``--corner tt
---samples 2``) the nominal ff_hot die then read every bit inverted, the ff_hot samples 3 to 313
+0.4 pF MIM cap, with a strong PMOS for turn-off. In a plain ngspice deck of the switch alone with
+2 pF on VARRAY (schematic) it lifted VARRAY in 35 ns at tt and 32 ns at ff_hot, after 110 and
+50 ns in which the array floats. In the retention bench (``signoff sim signoff/avertbitloss.toml
+retention --corner ff_hot --samples 3`` and ``--corner tt --samples 2``, extracted canary set) the nominal ff_hot die then read every bit inverted, the ff_hot samples 3 to 313
 bits wrong and the tt samples 98 and 134. A probe of the nominal ff_hot die showed why. The slow
 climb falls between breakpoints, where the transient's steps had grown to 25 ns, and the interface
 nodes rang from step to step (about 40 mV of alternating sign, the trapezoidal rule's ringing).
