@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout test retention canary ldo cell-margin signoff clean canary-map recal crossings
+.PHONY: all netlists layout test retention canary ldo cell-margin signoff clean canary-map recal crossings retention-30
 
 all: netlists cosim layout
 
@@ -65,3 +65,9 @@ crossings: all
 	status=0; for corner in ss_cold ff_hot_low_vdd ss_cold_low_rc ff_hot_high_rc; do \
 		signoff sim benches/crossings.toml canary ldo_loop cell_margin --corner $$corner --samples 0 \
 			--out build/crossings/$$corner || status=1; done; exit $$status
+
+# Thirty mismatch samples of the retention bench at tt (long; results in doc/retention_30.rst).
+# Five runs at a time keep within the memory of a 24 GB machine.
+SAMPLES_JOBS ?= 5
+retention-30: all
+	signoff sim $(CONFIG) retention --corner tt --samples 30 -j $(SAMPLES_JOBS) --out build/retention_30
