@@ -41,3 +41,6 @@ RESULTS_DIR=$results REPORTS_DIR=$reports FLOW_SOURCE=$root/flow \
     exit 1
 }
 grep -E '^[a-z0-9_]+ = ' "$work/report.log"
+for figure in route_violations setup_slack_ns hold_slack_ns; do
+    grep -q "^$figure = " "$work/report.log" || { echo "flow: no $figure in $work/report.log" >&2; exit 1; }
+done
