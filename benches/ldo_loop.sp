@@ -85,6 +85,8 @@ Vinject inject 0 dc 0 ac 1
 .control
 set num_threads=1
 set units=degrees
+set wr_singlescale
+set wr_vecnames
 save v(vrail) v(div) v(fb) v(vdd) i(vdd) i(vref) v(xarray.xr0c0.q) v(xarray.xr0c0.qb)
 let vsupply = @vdd[dc]
 set vhigh = "$&vsupply"
@@ -140,6 +142,7 @@ foreach mode 0 1
     let gain = -v(div) / v(fb)
     let gain_db = db(gain)
     let gain_ph = cph(gain)
+    wrdata loop_{$name}_{$code}.dat gain_db gain_ph
     let fc = -1
     let phase_c = -1000
     meas ac fc when gain_db=0 fall=1

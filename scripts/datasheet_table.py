@@ -246,8 +246,8 @@ def render(lines, sources):
         status = line["status"]
         if line["pending"]:
             status += ", in signoff/pending"
-        if line["stretch"]:
-            status += ", stretch row"
+        if line["stretch"] and "stretch" not in status:
+            status += " (stretch)"
         cells = [line["name"].replace("_", r"\_"), line["limit"], line["unit"], shown(line["min"]),
                  shown(line["typ"]), shown(line["max"]), str(line["count"]), line["netlist"], status]
         out.append(f"   * - {cells[0]}")
