@@ -104,3 +104,44 @@ def test_unknown_row_fails():
     values = {"other": [("tt", 1.0, "mV", "schematic")]}
     with pytest.raises(TableError):
         collect([row("a", 0, 1)], [("run", (values, {"other": table_line(1.0, 1.0)}))], set())
+
+
+# readers of the datasheet plots
+
+import plots  # noqa: E402
+from plots import PlotError  # noqa: E402
+
+
+def test_canary_curve_known_answer():
+    curve = plots.canary_curve(CASES / "datasheet_plots_good", "tt")
+    assert curve == [200.0 + 20 * code for code in range(16)]
+
+
+def test_canary_curve_missing_code_fails():
+    with pytest.raises(PlotError):
+        plots.canary_curve(CASES / "datasheet_plots_bad", "tt")
+    with pytest.raises(PlotError):
+        plots.canary_curve(CASES / "datasheet_plots_good", "ss_cold")
+
+
+def test_sequence_code_bits_in_order():
+    time, columns, code, supply = plots.sequence_waves(CASES / "datasheet_plots_good")
+    assert code == [0, 5, 37]
+    assert supply == pytest.approx(1.8)
+    assert columns["v(varray)"][2] == pytest.approx(0.35)
+
+
+def test_garbled_sequence_fails():
+    with pytest.raises(PlotError):
+        plots.sequence_waves(CASES / "datasheet_plots_bad")
+
+
+def test_columns_must_match_and_rise(tmp_path):
+    path = CASES / "datasheet_plots_good" / "spec" / "retention" / "tt" / "sequence.dat"
+    with pytest.raises(PlotError):
+        plots.read_columns(path, ["gain_db", "gain_ph"])
+    lines = path.read_text().splitlines()
+    falling = tmp_path / "falling.dat"
+    falling.write_text("\n".join([lines[0], lines[2], lines[1], lines[3]]) + "\n")
+    with pytest.raises(PlotError):
+        plots.read_columns(falling)
