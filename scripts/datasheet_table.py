@@ -5,6 +5,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -14,6 +15,8 @@ PENDING = "signoff/pending"
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 NOT_RUN = "not run"
+# signoff names a sample's place as "tt sample 1"
+TT_SAMPLE = re.compile(r"tt sample \d+")
 
 
 class TableError(Exception):
@@ -169,7 +172,7 @@ def typical(figures):
         raise TableError("two figures for the nominal tt die")
     if nominal:
         return nominal[0]
-    samples = sorted(value for where, value in figures if where.startswith("tt") and "sample" in where)
+    samples = sorted(value for where, value in figures if TT_SAMPLE.fullmatch(where))
     if not samples:
         return None
     middle = len(samples) // 2

@@ -141,7 +141,7 @@ def plot_canary(runs, out):
     axis.set_xticks(range(0, TRIM_CODES, 3))
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    save(fig, out)
+    save(fig, out, ", ".join(run for _, run in runs))
 
 
 def plot_loop(run, out):
@@ -163,7 +163,7 @@ def plot_loop(run, out):
     phase.grid(True, which="both", alpha=0.3)
     phase.set_title(f"least phase margin {margins['sleep']:.1f} deg in sleep, {margins['cal']:.1f} deg with CAL",
                     fontsize=8)
-    save(fig, out)
+    save(fig, out, str(run))
 
 
 def plot_sequence(run, out):
@@ -186,7 +186,7 @@ def plot_sequence(run, out):
     logic.set_title("each output from 0 V to VDD", fontsize=8)
     logic.set_xlabel("time (us)")
     logic.grid(True, alpha=0.3)
-    save(fig, out)
+    save(fig, out, str(run))
 
 
 def plot_transfer(run, out):
@@ -200,12 +200,12 @@ def plot_transfer(run, out):
     axis.set_ylabel("mV")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
-    save(fig, out)
+    save(fig, out, str(run))
 
 
-def save(fig, out):
+def save(fig, out, source):
     fig.tight_layout()
-    fig.savefig(out, dpi=DPI)
+    fig.savefig(out, dpi=DPI, metadata={"Software": "made by scripts/plots.py", "Source": source})
     print(f"wrote {out}")
 
 

@@ -67,10 +67,10 @@ def test_min_and_max_in_both_orders():
 
 
 def test_typical_is_the_sample_median_without_a_nominal_die():
-    assert datasheet_table.typical([("tt_sample_1", 3.0), ("tt_sample_2", 1.0), ("tt_sample_3", 2.0)]) == 2.0
-    assert datasheet_table.typical([("tt_sample_2", 1.0), ("tt_sample_1", 3.0)]) == 2.0
-    assert datasheet_table.typical([("tt_sample_1", 3.0), ("tt", 9.0)]) == 9.0
-    assert datasheet_table.typical([("ss_cold", 3.0)]) is None
+    assert datasheet_table.typical([("tt sample 1", 3.0), ("tt sample 2", 1.0), ("tt sample 3", 2.0)]) == 2.0
+    assert datasheet_table.typical([("tt sample 2", 1.0), ("tt sample 1", 3.0)]) == 2.0
+    assert datasheet_table.typical([("tt sample 1", 3.0), ("tt", 9.0)]) == 9.0
+    assert datasheet_table.typical([("ss_cold", 3.0), ("ss_cold sample 1", 4.0)]) is None
 
 
 def test_written_table(tmp_path):
