@@ -38,7 +38,10 @@ LOAD_RAIL = 0.6
 LOAD_LEVELS = (0.45, 0.35)
 LOAD_WINDOW = (0.5e-6, 10e-6)
 
-LEAK_RAILS = (0.30, 0.45, 0.60, 0.75, 0.93, 1.80)
+# array leakage: one sweep down from 1.8 V, so that every cell keeps its written state
+LEAK_TOP = 1.8
+LEAK_STEP = 0.075
+LEAK_RAILS = (0.30, 0.45, 0.60, 0.75, 0.90, 1.20, 1.80)
 
 # LDO operating points: VSET over the taps in the calibration bias, and the output
 # resistance at three held rails in the sleep bias
@@ -528,12 +531,16 @@ def leakage_deck(header, cells):
         "xarray " + " ".join(["0"] * 48) + " cells 0 sram_array",
     ]
     for r in range(16):
+        level = lambda c, side: LEAK_TOP if (r + c + side) % 2 == 0 else 0
         lines.append(".nodeset " + " ".join(
-            f"v(xarray.xr{r}c{c}.q)={0.6 if (r + c) % 2 == 0 else 0}" for c in range(16)))
-    lines += [".control", "set num_threads=1", "save vcells#branch"]
-    for rail in sorted(LEAK_RAILS, reverse=True):
-        lines += [f"alter Vcells dc = {rail}", "op", "let leak = -vcells#branch",
-                  f"echo \"leak_{int(round(rail * 1000))}mv = $&leak\"", "destroy all"]
+            f"v(xarray.xr{r}c{c}.q)={level(c, 0)} v(xarray.xr{r}c{c}.qb)={level(c, 1)}" for c in range(16)))
+    lowest = min(LEAK_RAILS)
+    lines += [".control", "set num_threads=1", "save vcells#branch",
+              f"dc Vcells {LEAK_TOP} {lowest - LEAK_STEP / 2:.4f} -{LEAK_STEP}",
+              "let leak = -vcells#branch"]
+    for rail in LEAK_RAILS:
+        index = int(round((LEAK_TOP - rail) / LEAK_STEP))
+        lines += [f"let point = leak[{index}]", f"echo \"leak_{int(round(rail * 1000))}mv = $&point\""]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -733,13 +740,16 @@ def main():
     vref = float(env("SIGNOFF_VREF"))
     (work / ".spiceinit").write_text(SPICEINIT)
 
+    # The model records (make model-records) take the block runs and the model alone.
+    search = os.environ.get("MODEL_SEARCH", "1") != "0"
     runs = {
         "canary": run_deck(work, "canary", canary_deck(header, cells, vdd, vref)),
         "rail": run_deck(work, "rail", rail_deck(header, cells, vdd, vref)),
         "settle": run_deck(work, "settle", settle_deck(header, cells, vdd, vref)),
         "leakage": run_deck(work, "leakage", leakage_deck(header, cells)),
-        "search": run_deck(work, "search", search_deck(header, cells, vdd, vref, TRIM)),
     }
+    if search:
+        runs["search"] = run_deck(work, "search", search_deck(header, cells, vdd, vref, TRIM))
 
     params = {"vdd": vdd, "temp": temp}
     canary, canary_info = canary_params(runs["canary"], vdd)
@@ -747,6 +757,10 @@ def main():
     params.update(canary)
     params.update(rail)
     params.update(leakage_params(runs["leakage"]))
+    (work / "transfers.txt").write_text(
+        "# made by benches/model.py: code, VSET (V), static VRAIL (V); trim code, VCTRL (V), failure (V)\n"
+        + "".join(f"rail {code} {v:.6f} {r:.6f}\n" for code, (v, r) in enumerate(zip(params["vset"], rail_info["rail"])))
+        + "".join(f"trim {code} {c:.6f} {f:.6f}\n" for code, (c, f) in enumerate(zip(params["vctrl"], params["vfail"]))))
     path = work / "params.txt"
     path.write_text(model_params.format_params(
         params, f"made by benches/model.py at {os.environ.get('SIGNOFF_CORNER', 'an unnamed corner')}"))
@@ -754,17 +768,18 @@ def main():
     started = time.time()
     model = run_model(work, path, TRIM)
     model_seconds = time.time() - started
-    code, error, cycles = search_result(runs["search"], vdd)
 
     usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     cpu = sum(item.ru_utime + item.ru_stime for item in usage)
 
-    print(f"code_error_lsb = {abs(int(model['model_code']) - code)}")
-    print(f"transistor_code = {code}")
+    if search:
+        code, error, cycles = search_result(runs["search"], vdd)
+        print(f"code_error_lsb = {abs(int(model['model_code']) - code)}")
+        print(f"transistor_code = {code}")
+        print(f"transistor_error = {error}")
+        print(f"transistor_cal_cycles = {cycles}")
     print(f"model_code = {int(model['model_code'])}")
-    print(f"transistor_error = {error}")
     print(f"model_error = {int(model['model_error'])}")
-    print(f"transistor_cal_cycles = {cycles}")
     print(f"model_cal_cycles = {int(model['model_cal_cycles'])}")
     print(f"model_vrail_mv = {model['model_vrail_mv']:.2f}")
     print(f"vfail_code{TRIM}_mv = {params['vfail'][TRIM] * 1e3:.1f}")
