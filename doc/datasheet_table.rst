@@ -1,0 +1,233 @@
+.. Made by scripts/datasheet_table.py from build/C/canary_tt, build/C/canary_ss_cold, build/C/canary_ff_hot, build/C/canary_sf_hot, build/C/canary_fs_hot, build/C/ldo_loop_tt, build/C/ldo_loop_corners, build/C/retention_tt, build/C/cell_margin, build/C/logic, build/C/flow, build/C/canary_set_hot; do not edit.
+
+Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot``, ``build/C/canary_sf_hot``, ``build/C/canary_fs_hot``, ``build/C/ldo_loop_tt``, ``build/C/ldo_loop_corners``, ``build/C/retention_tt``, ``build/C/cell_margin``, ``build/C/logic``, ``build/C/flow``, ``build/C/canary_set_hot``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 6 8 8 8 6 10 28
+
+   * - row
+     - limit
+     - unit
+     - min
+     - typ
+     - max
+     - figures
+     - netlist
+     - status
+   * - function\_tt
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 1
+     - schematic
+     - met on the schematic
+   * - bit\_errors
+     - 0
+     -
+     -
+     -
+     -
+     - 0
+     -
+     - not run, in signoff/pending
+   * - rail\_margin
+     - 25 to 150
+     - mV
+     -
+     -
+     -
+     - 0
+     -
+     - not run, in signoff/pending
+   * - cal\_cycles
+     - at most 80
+     - cycles
+     -
+     -
+     -
+     - 0
+     -
+     - not run
+   * - canary\_step\_min
+     - at least 2
+     - mV
+     - 6
+     - 11
+     - 14
+     - 5
+     - schematic
+     - met on the schematic
+   * - canary\_step\_max
+     - at most 25
+     - mV
+     - 22
+     - 23
+     - 23
+     - 5
+     - schematic
+     - met on the schematic
+   * - ldo\_pm\_sleep
+     - at least 45
+     - deg
+     - 67.92
+     - 67.92
+     - 69.2
+     - 5
+     - schematic
+     - met on the schematic
+   * - ldo\_pm\_cal
+     - at least 45
+     - deg
+     - 95.5
+     - 96.58
+     - 96.63
+     - 5
+     - schematic
+     - met on the schematic
+   * - standby\_current
+     - at most 5
+     - uA
+     - 2.538
+     - 2.538
+     - 2.538
+     - 1
+     - schematic
+     - met on the schematic
+   * - model\_agreement
+     - at most 2
+     - LSB
+     -
+     -
+     -
+     - 0
+     -
+     - not run, in signoff/pending
+   * - leak\_ratio
+     - at most 0.1
+     -
+     - 0.1847
+     - 0.1847
+     - 0.1847
+     - 1
+     - schematic
+     - missed on the schematic (stretch)
+   * - logic\_bench
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 1
+     - configured
+     - met
+   * - logic\_reset
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 1
+     - configured
+     - met
+   * - flow\_route
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 1
+     - configured
+     - met
+   * - flow\_setup
+     - at least 0
+     - ns
+     - 797.8
+     - 797.8
+     - 797.8
+     - 1
+     - configured
+     - met
+   * - flow\_hold
+     - at least 0
+     - ns
+     - 0.202
+     - 0.202
+     - 0.202
+     - 1
+     - configured
+     - met
+   * - cell\_write\_errors
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 15
+     - schematic
+     - met on the schematic
+   * - cell\_read\_errors
+     - 0
+     -
+     - 0
+     - 0
+     - 0
+     - 15
+     - schematic
+     - met on the schematic
+   * - cell\_write\_time
+     - at most 10
+     - ns
+     - 0.005863
+     - 0.3193
+     - 0.7359
+     - 15
+     - schematic
+     - met on the schematic
+   * - cell\_write\_margin
+     - at least 300
+     - mV
+     - 384.8
+     - 554.6
+     - 702.5
+     - 15
+     - schematic
+     - met on the schematic
+   * - cell\_read\_margin
+     - at least 200
+     - mV
+     - 315.2
+     - 489.8
+     - 625.1
+     - 15
+     - schematic
+     - met on the schematic
+   * - rail\_step\_min
+     - at least 5
+     - mV
+     -
+     -
+     -
+     - 0
+     -
+     - not run
+   * - rail\_step\_max
+     - at most 15
+     - mV
+     -
+     -
+     -
+     - 0
+     -
+     - not run
+   * - canary\_decision
+     - at most 6
+     - us
+     - 2.942
+     -
+     - 3.118
+     - 2
+     - layout
+     - met
