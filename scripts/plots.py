@@ -112,11 +112,25 @@ def sequence_waves(run, corner="tt"):
 
 
 def transfer(run, corner="tt"):
-    """Rail DAC tap voltages of every code and the LDO's gain and offset from the model bench."""
+    """Rail DAC tap voltages of every code and the LDO's gain and offset from the model bench's parameters."""
     path = Path(run) / "spec" / "model" / corner / "params.txt"
-    figures = printed(path)
-    vset = [figure(figures, f"vset_{code}", path) for code in range(RAIL_CODES)]
-    return vset, figure(figures, "ldo_gain", path), figure(figures, "ldo_offset_v", path)
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines()
+                 if line.strip() and not line.lstrip().startswith("#")]
+    except OSError as error:
+        raise PlotError(f"{path}: {error}")
+    params = {}
+    for line in lines:
+        try:
+            params[line[0]] = [float(word) for word in line[1:]]
+        except ValueError:
+            raise PlotError(f"{path}: {line[0]} holds a word that is not a number")
+    for name, count in (("vset", RAIL_CODES), ("ldo_gain", 1), ("ldo_offset", 1)):
+        if len(params.get(name, [])) != count:
+            raise PlotError(f"{path}: {name} needs {count} values")
+    if not all(math.isfinite(value) for name in ("vset", "ldo_gain", "ldo_offset") for value in params[name]):
+        raise PlotError(f"{path}: a value is not finite")
+    return params["vset"], params["ldo_gain"][0], params["ldo_offset"][0]
 
 
 # plots

@@ -145,3 +145,14 @@ def test_columns_must_match_and_rise(tmp_path):
     falling.write_text("\n".join([lines[0], lines[2], lines[1], lines[3]]) + "\n")
     with pytest.raises(PlotError):
         plots.read_columns(falling)
+
+
+def test_transfer_known_answer():
+    vset, gain, offset = plots.transfer(CASES / "datasheet_plots_good")
+    assert len(vset) == 64 and vset[0] == pytest.approx(0.150) and vset[63] == pytest.approx(0.465)
+    assert (gain, offset) == (pytest.approx(2.01), pytest.approx(0.0032))
+
+
+def test_transfer_short_table_fails():
+    with pytest.raises(PlotError):
+        plots.transfer(CASES / "datasheet_plots_bad")
