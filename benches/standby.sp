@@ -159,9 +159,9 @@ let array = i(vam_cells)
 let switches = i(vam_act_vdd) + i(vam_hold_vdd) + i(vam_hold_rail) - i(vam_cells)
 let interface = i(vam_if_vdd)
 let parts = bias + vctrl_dac + rail_dac + ldo + canary_set + array + switches + interface
+let act_sw_off = i(vam_act_vdd)
 
 * Each mean is set before its measure, so that a measure that fails shows as -1.
-let act_sw_off = i(vam_act_vdd)
 foreach name supply bias vctrl_dac rail_dac ldo canary_set array switches interface parts act_sw_off
   let mean_$name = -1
   meas tran mean_$name avg $name from=2u to=12u
