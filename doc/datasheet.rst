@@ -232,10 +232,11 @@ and ``make datasheet-table TABLE_RUNS="..."`` makes it again from other runs. Th
 present table comes from ``signoff sim`` runs of single benches, each with ``--out
 build/C/<run>``: the canary and ldo_loop benches at every corner and the retention bench on the
 nominal tt die (all without mismatch), the cell_margin bench with three samples at every corner,
-the logic and flow benches, and the canary bench of ``signoff/canary_set.toml`` at ff_hot and
+the model bench at tt, the logic and flow benches, and the canary bench of ``signoff/canary_set.toml`` at ff_hot and
 fs_hot. No retention run with mismatch and none away from tt went into it, so bit_errors,
 rail_margin and cal_cycles say "not run" here. Their figures from CI's ``signoff run`` stand in
-``README.md``. The model bench did not exist yet, so model_agreement is not run either. Rows
+``README.md``. The model bench ran at tt alone, so model_agreement, rail_step_min and
+rail_step_max have one figure each. Rows
 marked "in signoff/pending" are not met or not built, and ``signoff/pending`` gives the reason for
 each. leak_ratio is a stretch row, gates nothing, and is missed (0.18 on the nominal tt die).
 
@@ -266,12 +267,17 @@ signoff/avertbitloss.toml ldo_loop --corner tt --samples 0 --out build/C/ldo_loo
 Rail DAC transfer
 -----------------
 
+.. image:: datasheet_rail_dac.png
+
 The rail DAC divides VREF into 64 taps from 0.150 to 0.465 V (VSET, 5 mV a code), and the LDO
-doubles VSET onto VRAIL, which gives 0.30 to 0.93 V in 10 mV steps. The ldo_loop run above puts
-VRAIL at 303.5, 613.4 and 933.3 mV for codes 0, 31 and 63 in sleep (tt, schematic), 3.3 to 3.5 mV
-above the ideal rail. The plot of all 64 codes is to come from the model bench's block runs
-(``make plots MODEL_RUN=...``), which did not exist yet when this page was made, so it is not
-shown.
+doubles VSET onto VRAIL, which gives 0.30 to 0.93 V in 10 mV steps. The taps come from a DC sweep
+of the rail DAC over every code, and the gain and offset from a straight line fitted to the LDO's
+static rail against VSET with the calibration bleed. At tt the fit is VRAIL = 1.9997 VSET +
+2.3 mV, and every code's step lies between 9.998 and 9.999 mV. The figures come from the model
+bench's block runs, ``signoff sim signoff/avertbitloss.toml model --corner tt --out
+build/C/model_tt`` (schematic), which write them to ``params.txt`` for the real-number model. The
+ldo_loop run above puts VRAIL in sleep at 303.5, 613.4 and 933.3 mV for codes 0, 31 and 63,
+3.3 to 3.5 mV above the ideal rail.
 
 Canary set layout
 -----------------

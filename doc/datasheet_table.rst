@@ -1,6 +1,6 @@
-.. Made by scripts/datasheet_table.py from build/C/canary_tt, build/C/canary_ss_cold, build/C/canary_ff_hot, build/C/canary_sf_hot, build/C/canary_fs_hot, build/C/ldo_loop_tt, build/C/ldo_loop_corners, build/C/retention_tt, build/C/cell_margin, build/C/logic, build/C/flow, build/C/canary_set_hot; do not edit.
+.. Made by scripts/datasheet_table.py from build/C/canary_tt, build/C/canary_ss_cold, build/C/canary_ff_hot, build/C/canary_sf_hot, build/C/canary_fs_hot, build/C/ldo_loop_tt, build/C/ldo_loop_corners, build/C/retention_tt, build/C/cell_margin, build/C/logic, build/C/flow, build/C/model_tt, build/C/canary_set_hot; do not edit.
 
-Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot``, ``build/C/canary_sf_hot``, ``build/C/canary_fs_hot``, ``build/C/ldo_loop_tt``, ``build/C/ldo_loop_corners``, ``build/C/retention_tt``, ``build/C/cell_margin``, ``build/C/logic``, ``build/C/flow``, ``build/C/canary_set_hot``.
+Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot``, ``build/C/canary_sf_hot``, ``build/C/canary_fs_hot``, ``build/C/ldo_loop_tt``, ``build/C/ldo_loop_corners``, ``build/C/retention_tt``, ``build/C/cell_margin``, ``build/C/logic``, ``build/C/flow``, ``build/C/model_tt``, ``build/C/canary_set_hot``.
 
 .. list-table::
    :header-rows: 1
@@ -99,12 +99,12 @@ Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot
    * - model\_agreement
      - at most 2
      - LSB
-     -
-     -
-     -
      - 0
-     -
-     - not run, in signoff/pending
+     - 0
+     - 0
+     - 1
+     - schematic
+     - met on the schematic, in signoff/pending
    * - leak\_ratio
      - at most 0.1
      -
@@ -207,21 +207,21 @@ Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot
    * - rail\_step\_min
      - at least 5
      - mV
-     -
-     -
-     -
-     - 0
-     -
-     - not run
+     - 9.998
+     - 9.998
+     - 9.998
+     - 1
+     - schematic
+     - met on the schematic
    * - rail\_step\_max
      - at most 15
      - mV
-     -
-     -
-     -
-     - 0
-     -
-     - not run
+     - 9.999
+     - 9.999
+     - 9.999
+     - 1
+     - schematic
+     - met on the schematic
    * - canary\_decision
      - at most 6
      - us
