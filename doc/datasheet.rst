@@ -57,8 +57,8 @@ Modes
 mode         controller states             supply and blocks                           pins
 ===========  ============================  ==========================================  =====================
 active       IDLE                          array on VDD through act_sw, LDO off        array_ok = 1
-calibration  START, RESET, HOLD, FLIP      array on VDD, LDO on with the 10 uA         array_ok = 1
-                                           bleed, comparators and VCTRL string on
+calibration  START, RESET, HOLD, FLIP,     array on VDD, LDO on with the 10 uA         array_ok = 1
+             or REUSE on a later sleep     bleed, comparators and VCTRL string on
 sleep        FINISH_*, HELD                array on VRAIL through hold_sw, LDO with    ready = 1 once held
                                            the 1 uA bleed and sleep bias, comparators
                                            and VCTRL string off

@@ -241,6 +241,7 @@ def shown(value):
 
 def render(lines, sources):
     out = [f".. Made by scripts/datasheet_table.py from {', '.join(sources)}; do not edit.", "",
+           f"Runs: {', '.join(f'``{source}``' for source in sources)}.", "",
            ".. list-table::", "   :header-rows: 1", "   :widths: 16 10 6 8 8 8 6 10 28", ""]
     header = ["row", "limit", "unit", "min", "typ", "max", "figures", "netlist", "status"]
     out.append(f"   * - {header[0]}")
