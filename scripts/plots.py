@@ -224,15 +224,13 @@ def save(fig, out, source):
 
 
 def corner_runs(pattern):
-    """Canary run folders from a pattern with {corner} in it, one a corner."""
-    if "{corner}" not in pattern:
-        raise PlotError(f"{pattern} has no {{corner}}")
-    return [(corner, pattern.format(corner=corner)) for corner in CORNERS]
+    """Canary run folders, one a corner where the pattern holds {corner}, else one for all."""
+    return [(corner, pattern.replace("{corner}", corner)) for corner in CORNERS]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--canary", help="canary run folders, with {corner} in place of the corner's name")
+    parser.add_argument("--canary", help="canary run folder of every corner, or folders with {corner} in place of its name")
     parser.add_argument("--ldo", help="ldo_loop run folder at tt")
     parser.add_argument("--sequence", help="retention run folder at tt whose run wrote sequence.dat")
     parser.add_argument("--model", help="model run folder at tt")
