@@ -1,9 +1,12 @@
 # Datasheet: plots, row table and the standby current by block
 
-CANARY_RUNS ?= build/datasheet/canary_{corner}
-LDO_RUN ?= build/datasheet/ldo_loop_tt
-SEQUENCE_RUN ?= build/datasheet/retention_tt
-MODEL_RUN ?= build/datasheet/model_tt
+# By default every plot comes from the folder of make signoff. A folder of separate runs may
+# name the canary runs with {corner} in place of each corner's name.
+DATASHEET_RUN ?= build/signoff/avertbitloss
+CANARY_RUNS ?= $(DATASHEET_RUN)
+LDO_RUN ?= $(DATASHEET_RUN)
+SEQUENCE_RUN ?= $(DATASHEET_RUN)
+MODEL_RUN ?= $(DATASHEET_RUN)
 TABLE_RUNS ?= build/signoff/avertbitloss build/signoff/canary_set
 STANDBY_RUN ?= build/standby
 
