@@ -126,7 +126,7 @@ Error
 ~~~~~
 
 When the trial at code 63 fails, no code is safe. The controller raises ``error`` 70 cycles after
-the sleep request, turns the LDO off and leaves the array on VDD with ``array_ok`` high, so the
+the sleep request (logic bench, ``controller.rst``), turns the LDO off and leaves the array on VDD with ``array_ok`` high, so the
 array keeps its data but the sleep saves no current. ``error`` stays high after ``sleep`` falls,
 until the next search starts.
 
@@ -141,8 +141,8 @@ The floor of code 1
 ~~~~~~~~~~~~~~~~~~~
 
 When no trial of the search is flagged, the search stores code 1 (0.31 V), the lowest code that
-held in a trial. At ss_cold every die does this. The canaries' stress load there is about 1 pA,
-far too little to pull a canary down within HOLD, so no trial is flagged, and the rail is the
+held in a trial. At ss_cold every die does this. The canaries' stress load there is about 1 pA
+(``canary_map.rst``, schematic), far too little to pull a canary down within HOLD, so no trial is flagged, and the rail is the
 floor of the search rather than a voltage that the canaries found. In CI's ``signoff run``
 (extracted canary set, three mismatch samples) the ss_cold dice kept their data because the held
 rail lay 64 to 79 mV above their worst cells. A die whose worst cell lies above 0.31 V at ss_cold
