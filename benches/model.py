@@ -108,10 +108,6 @@ def run_deck(work, name, text, timeout=900):
     return figures
 
 
-def options():
-    return ".option gmin=1e-18 abstol=1e-17 klu"
-
-
 # Canary set at every trim code, and its decision at the reference trim
 
 def canary_deck(header, cells, vdd, vref):
@@ -145,7 +141,8 @@ def canary_deck(header, cells, vdd, vref):
     lines = [
         "model bench: canary set over the trim codes, and its decision at the reference trim",
         header, cells,
-        options(),
+        "* KLU lost the flag of the low codes at ss_cold and ran several times slower there",
+        ".option gmin=1e-18 abstol=1e-17",
         f".param {trial_params}",
         ".param tb0=0 tb1=0 tb2=0 tb3=0 den=1",
         f".param load_rail={LOAD_RAIL}",
@@ -524,7 +521,7 @@ def leakage_deck(header, cells):
         "model bench: array leakage against its supply",
         header, cells,
         (ROOT / "spice" / "sram_array.spice").read_text(),
-        options(),
+        ".option gmin=1e-18 abstol=1e-17 klu",
         "",
         "* checkerboard, wordlines and bitlines at 0 V",
         "Vcells cells 0 1.8",

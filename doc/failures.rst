@@ -330,3 +330,31 @@ their restart, which is most of its longer 27 C pass. Forcing the canary set dur
 removed those points but made the first solve of every sweep three to four times dearer (plain
 runs of the bench's functions on that die's netlist), so it was left out.
 
+
+Decision trials run at the wrong trim code
+------------------------------------------
+
+The first cut of the model bench's canary deck set the trim pins and the VCTRL string's enable
+with ``alter`` and then ran its transients after ``reset``, which restores every source to its
+netlist value. The header-off run and the decision trials therefore ran at trim code 0 with VCTRL
+at 0 V, where no trial lies below the failure voltage and no high node falls.
+Fix: the trim bits and the enable are deck parameters, set with ``alterparam`` before each
+``reset``.
+
+LDO static transfer as one DC sweep
+-----------------------------------
+
+A DC sweep of the LDO's VSET, or of the rail code through bench sources, needed about 430 Newton
+iterations a point at tt (66 points in 40 s), and the first settling transient of the rail DAC
+and LDO, in the same deck as the 1,536 devices of the array, ran for several minutes.
+Fix: each LDO point is its own operating point (0.3 s each), the settling runs in a deck of its
+own with an abstol of 1e-15 A, and the array's leakage in another (13, 2 and 9 to 27 s at the
+corners run).
+
+KLU and the canary set at ss_cold
+---------------------------------
+
+With ``.option klu`` the canary deck of the model bench found no flag at trim codes 0 and 1 at
+ss_cold and spent over 6 minutes on them, and the whole bench ran past its 10-minute limit. The
+same deck without KLU gave 183 and 197 mV and finished codes 0 to 7 in 25 s.
+Fix: the canary deck runs without KLU. The search and leakage decks keep it.
