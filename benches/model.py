@@ -59,6 +59,9 @@ PARENTS = ("spice/avertbitloss.spice", "spice/interface.spice")
 HIGH_NODES = ["q0", "q1", "q2", "qb3", "qb4", "qb5"]
 LOW_NODES = ["qb0", "qb1", "qb2", "q3", "q4", "q5"]
 
+# measures that a search expects to miss; their vectors keep the flag value set before them
+EXPECTED_MISSES = ("ta", "tb", "tf", "vh", "vl", "vflag", "level", "vf")
+
 SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
              # ngspice drops trtol to 1 when XSPICE devices are present; 7 is its usual value
              "set xtrtol=7\n")
@@ -98,6 +101,9 @@ def run_deck(work, name, text, timeout=900):
         lowered = line.lower()
         # a measure that finds nothing is expected in a search, and its vector keeps its flag value
         if lowered.lstrip().startswith("meas") and "failed!" in lowered:
+            continue
+        expected = re.match(r"^\s*error: measure\s+([a-z_]+)", lowered)
+        if expected and expected.group(1).rstrip("0123456789_") in EXPECTED_MISSES:
             continue
         if re.match(r"^\s*error\b", lowered) or "failed!" in lowered or "singular matrix" in lowered \
                 or "timestep too small" in lowered or "no convergence" in lowered \
