@@ -781,6 +781,9 @@ def main():
         print(f"transistor_code = {code}")
         print(f"transistor_error = {error}")
         print(f"transistor_cal_cycles = {cycles}")
+    # what a canary that flags every trial below its static failure would store
+    static = next((code for code, rail_v in enumerate(rail_info["rail"]) if rail_v >= params["vfail"][TRIM]), CODES)
+    print(f"static_failure_code = {max(static, 1)}")
     print(f"model_code = {int(model['model_code'])}")
     print(f"model_error = {int(model['model_error'])}")
     print(f"model_cal_cycles = {int(model['model_cal_cycles'])}")
