@@ -362,6 +362,18 @@ foreach c 0 1
   alter rfblb{$c} 1e18
 end
 
+* The midpoint of each write edge becomes a corner of its own, so that the transient has a point
+* there and short steps through the write. With steps of up to 230 ps across the edge the solver
+* flipped cells while their wordline was still low. The static ramps keep their own time points.
+* Keep this train in step with the netlist's.
+let supply = @vdd[dc]
+let mid = supply / 2
+set supplyv = "$&supply"
+set midv = "$&mid"
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  alter @vwli{$r}[pwl] = [ 0 0 10n 0 10.5n $midv 11n $supplyv 40n $supplyv 41n 0 85n 0 86n $supplyv 120n $supplyv 121n 0 150n 0 150.5n $midv 151n $supplyv 180n $supplyv 181n 0 225n 0 226n $supplyv 260n $supplyv 261n 0 ]
+end
+
 * transient: write and read every cell with the periphery's timing. The input edges set short
 * steps wherever a cell switches, so steps of up to 2 ns between them are enough; at 3 or 5 ns
 * a cell's bitline split at the strobe moved by 20 to 40 mV.
@@ -381,22 +393,19 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let sgn = 2 * qa - 1
     let d = (v(xr{$r}c{$c}.q) - v(xr{$r}c{$c}.qb)) * sgn
     let split = (v(bl{$c}) - v(blb{$c})) * sgn
-    let old = d gt 0
-    let new = d lt 0
 
-*   write time from the wordline driver's input edge to the nodes crossing
+*   write time from the midpoint of the wordline input edge to the nodes crossing
     let a1 = start + 10.5n
-    let b1 = start + 60n
     let a2 = start + 150.5n
+    let b1 = start + 60n
     let b2 = start + 200n
-    meas tran wait1 integ old from=a1 to=b1
-    meas tran wait2 integ new from=a2 to=b2
-    if wait1 > wmax
-      let wmax = wait1
-    end
-    if wait2 > wmax
-      let wmax = wait2
-    end
+    let e1 = start + 10n
+    let e2 = start + 150n
+    let cross1 = b1
+    let cross2 = b2
+    meas tran cross1 when d=0 cross=1 from=e1 to=b1
+    meas tran cross2 when d=0 cross=1 from=e2 to=b2
+    let wmax = max(wmax, max(cross1 - a1, cross2 - a2))
 
 *   state after each write and after each read
     let w1 = start + 58n

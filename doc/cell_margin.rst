@@ -1,5 +1,5 @@
 Bit cell write and read margins
-==============================
+===============================
 
 The array cell (``spice/sram_cell.spice``) is a 6T cell at logic rules. Its devices are:
 
@@ -59,7 +59,7 @@ figure                   meaning
 =======================  ==================================================================
 write_errors             writes after which the cell does not hold the new state
 read_errors              reads that flip a cell or give less than 0.1 V of bitline split
-write_time_max_ns        slowest write, from the wordline input edge to the nodes crossing
+write_time_max_ns        slowest write, from the wordline input's midpoint to the nodes crossing
 write_wl_margin_mv       smallest static wordline margin of a write
 read_snm_min_mv          smallest N-curve read margin
 read_trip_margin_mv      smallest trip point less transient read level
@@ -75,33 +75,34 @@ Results
 
 Schematic figures, three mismatch samples at every corner, from
 ``signoff sim signoff/avertbitloss.toml cell_margin --corner CORNER --samples 3``.
-No run gave a write error or a read error.
+No run gave a write error or a read error. The write times come from the same command run again
+with the write time measure of the next section, which left the other figures as they were.
 
 =======  ======  ===============  ====================  ===================  ================  ==============  ==========
 corner   sample  write time (ns)  WL write margin (mV)  N-curve margin (mV)  trip margin (mV)  read bump (mV)  errors w/r
 =======  ======  ===============  ====================  ===================  ================  ==============  ==========
-tt       1       0.35             555                   481                  613               156             0/0
-tt       2       0.43             525                   507                  613               148             0/0
-tt       3       0.35             561                   490                  623               153             0/0
-ss_cold  1       0.74             411                   486                  533               159             0/0
-ss_cold  2       0.68             385                   508                  555               150             0/0
-ss_cold  3       0.72             414                   493                  551               155             0/0
-ff_hot   1       0.14             702                   444                  612               172             0/0
-ff_hot   2       0.01             669                   464                  630               160             0/0
-ff_hot   3       0.04             703                   453                  636               156             0/0
-sf_hot   1       0.20             612                   315                  440               158             0/0
-sf_hot   2       0.21             583                   342                  457               155             0/0
-sf_hot   3       0.36             617                   324                  464               155             0/0
-fs_hot   1       0.42             483                   607                  735               179             0/0
-fs_hot   2       0.42             448                   625                  738               176             0/0
+tt       1       0.39             555                   481                  613               156             0/0
+tt       2       0.38             525                   507                  613               148             0/0
+tt       3       0.41             561                   490                  623               153             0/0
+ss_cold  1       0.69             411                   486                  533               159             0/0
+ss_cold  2       0.65             385                   508                  555               150             0/0
+ss_cold  3       0.68             414                   493                  551               155             0/0
+ff_hot   1       0.24             702                   444                  612               172             0/0
+ff_hot   2       0.25             669                   464                  630               160             0/0
+ff_hot   3       0.25             703                   453                  636               156             0/0
+sf_hot   1       0.41             612                   315                  440               158             0/0
+sf_hot   2       0.39             583                   342                  457               155             0/0
+sf_hot   3       0.42             617                   324                  464               155             0/0
+fs_hot   1       0.40             483                   607                  735               179             0/0
+fs_hot   2       0.39             448                   625                  738               176             0/0
 fs_hot   3       0.42             479                   614                  731               186             0/0
 =======  ======  ===============  ====================  ===================  ================  ==============  ==========
 
-The write is far from failing: the slowest cell crosses within 0.8 ns of the wordline
-input edge, against a 30 ns pulse, and the static wordline margin is at least 385 mV (ss_cold). The
-bitlines of a 16-row column are small, and by the strobe the read cell has pulled the low one to
-0 V (split of 1.64 to 1.81 V). As the bitline falls, the low node comes down again, so its
-highest level in the transient (at most 186 mV) is below the static read level, and the trip
+The write is far from failing. The slowest cell crosses 0.69 ns after the wordline input's
+midpoint, against a 30 ns pulse, and the static wordline margin is at least 385 mV, both at
+ss_cold. The bitlines of a 16-row column are small, and by the strobe the read cell has pulled the
+low one to 0 V (split of 1.64 to 1.81 V). As the bitline falls, the low node comes down again, so
+its highest level in the transient (at most 186 mV) is below the static read level, and the trip
 margin is larger than the N-curve margin.
 
 Over the 96 cells of a corner the per-cell spread (one sigma) is 50 to 60 mV for the wordline
@@ -113,6 +114,62 @@ holds there, but this is the corner to watch if the cell or the read timing ever
 The limits are the project's own rows ``cell_write_errors``, ``cell_read_errors`` (both 0),
 ``cell_write_time`` (at most 10 ns), ``cell_write_margin`` (at least 300 mV) and
 ``cell_read_margin`` (at least 200 mV), with the reasons beside them in the configuration.
+
+Write time
+----------
+
+The write time runs from the midpoint of the wordline driver's input edge (10.5 ns and 150.5 ns
+into a row's slot) to the point where the storage nodes cross, read by linear interpolation of
+their difference. Before the transient, each wordline input is given a corner at the midpoint of
+its two write edges, so the transient has a time point there and takes short steps through the
+write. The static ramps run before that change and keep their time points and figures.
+
+The bench used to integrate a 0/1 vector, "old state still held", from the midpoint on the
+transient's own points, and that did not measure the write. Across the edge those points lay up to
+230 ps apart, and on that grid the solver put the cell in its new state at a point where the
+wordline was still at 0 V. We saw this in a plain ngspice copy of the deck that
+``signoff sim signoff/avertbitloss.toml cell_margin --corner ff_hot`` wrote for sample 1, with the
+wordlines and the driver inputs saved (schematic). Every row gave 5.8 ps or 0, and the largest,
+5.86 ps, was the write back of cells (14,0) and (14,1). On that write the points lay 300 and
+510 ps after the start of the input ramp. At the second one the driver input stood at 1.01 V, the
+wordline at -2 mV, and the node difference had already swung from -1.98 V to +1.45 V. The figure
+was the sliver of the integral between the input's midpoint and that point. The same measure ran
+at every corner. At tt sample 2 the deck placed 9 or 10 points in the 1.5 ns after the ramp's
+start, and cell (0,1) crossed 454 ps after it, before the input's midpoint and 320 ps before its
+wordline reached half of VDD. The tt figures were thus no write times either, only closer in size
+to them.
+
+We checked the new measure against runs with a 5 ps step limit over the first 200 ns, each row
+written in the first slot (schematic):
+
+=========  ==========  ============  ===========================  =====================
+corner     sample      row           5 ps steps (ps)              bench (ps)
+=========  ==========  ============  ===========================  =====================
+tt         2           0             333 to 360                   330 to 362
+ff_hot     1           0             180 to 183                   176 to 177
+ff_hot     1           14            250 to 256                   241 to 244
+=========  ==========  ============  ===========================  =====================
+
+The bench thus reads up to 13 ps early at ff_hot. In every row of ff_hot sample 1 and tt sample 2
+the nodes now cross after the wordline has reached half of VDD. At ff_hot the driver takes 105 to
+170 ps from its input's midpoint to that level, and the cells cross 54 to 96 ps later.
+
+Figures of ``signoff sim signoff/avertbitloss.toml cell_margin --corner CORNER`` with three
+samples, before and after the change (schematic). The earlier figures of ss_cold, sf_hot and
+fs_hot are those of the results table as it stood, and those corners were not run again with the
+old measure:
+
+=========  ======================  ======================
+corner     before (ns)             after (ns)
+=========  ======================  ======================
+tt         0.319, 0.431, 0.293     0.394, 0.379, 0.408
+ss_cold    0.74, 0.68, 0.72        0.688, 0.653, 0.680
+ff_hot     0.0059, 0.0059, 0.038   0.244, 0.247, 0.253
+sf_hot     0.20, 0.21, 0.36        0.412, 0.386, 0.420
+fs_hot     0.42, 0.42, 0.42        0.396, 0.392, 0.416
+=========  ======================  ======================
+
+At tt and ff_hot every other printed figure came out the same before and after, to 1 uV.
 
 Run time
 --------
@@ -167,14 +224,13 @@ read_bump_max_mv         155.50       155.50       171.55           171.55
 read_split_min_mv        1801.9       1801.5       1974.6           1974.5
 =======================  ===========  ===========  ===============  ===============
 
-The ramp margins, read on 1 ns steps (9 mV at tt, 9.9 mV at ff_hot), did not move. The write time
-is counted on the transient's own time points, which lie 0.1 to 0.3 ns apart at the wordline input
-edge. At ff_hot the nodes cross within the first of these steps, so the figure is half a step, and
-it went from 0.145 to 0.006 ns with the new step history. The read bump is the highest time point
-of a sharp peak and moved by up to 4 mV (tt sample 2, 148.1 to 152.1 mV); every other figure of
-tt sample 2 and ff_hot sample 2 moved by less than 0.4 mV. The results table above comes from the
-bench with the 1 ns limit. The clean-clone CI run with the 2 ns limit (three samples at every
-corner, schematic) gave the same smallest margins, 384.8 mV for a write and 315.2 mV for a read.
+The ramp margins, read on 1 ns steps (9 mV at tt, 9.9 mV at ff_hot), did not move. The write times
+in this table came from the measure that the Write time section replaces, and they are not write
+times. The read bump is the highest time point of a sharp peak and moved by up to 4 mV (tt sample
+2, 148.1 to 152.1 mV); every other figure of tt sample 2 and ff_hot sample 2 moved by less than 0.4
+mV. The results table above comes from the bench with the 1 ns limit. The clean-clone CI run with
+the 2 ns limit (three samples at every corner, schematic) gave the same smallest margins, 384.8 mV
+for a write and 315.2 mV for a read.
 
 Retention voltage
 -----------------

@@ -358,3 +358,16 @@ With ``.option klu`` the canary deck of the model bench found no flag at trim co
 ss_cold and spent over 6 minutes on them, and the whole bench ran past its 10-minute limit. The
 same deck without KLU gave 183 and 197 mV and finished codes 0 to 7 in 25 s.
 Fix: the canary deck runs without KLU. The search and leakage decks keep it.
+
+Cell margin write time read before the write
+--------------------------------------------
+
+The cell margin bench integrated a 0/1 vector of the old state from the midpoint of the wordline
+input edge on the transient's own time points. These lay up to 230 ps apart across the edge, and
+the solver placed each ff_hot cell in its new state at a point where the wordline was still at
+0 V, so ``write_time_max_ns`` read 0.006 to 0.038 ns at ff_hot. At tt a cell also crossed before
+its wordline had risen, and the figures there were not write times either.
+Fix: before the transient the wordline inputs take a corner at the midpoint of each write edge,
+which forces a time point there and short steps through the write, and the write time is the
+interpolated crossing of the node difference less that midpoint. The ff_hot figures became 0.244
+to 0.253 ns and the tt figures 0.379 to 0.408 ns (schematic, ``doc/cell_margin.rst``).
