@@ -1,0 +1,165 @@
+Real-number model
+=================
+
+The real-number model (``model/``) is the IP in SystemVerilog around the controller's own RTL
+(``rtl/controller.sv``, unchanged). Each analog block is a module that steps every 10 ns from a
+parameter file, and the model bench (``benches/model.py``) writes that file at each corner from
+transistor runs of the blocks. The model then calibrates at trim code 9 and its stored code is
+held against a transistor search of the IP at the same corner and trim. That difference is the
+``model_agreement`` row (``model.code_error_lsb``, at most 2 LSB at every corner).
+
+Blocks and equations
+--------------------
+
+================  ==================================================================================
+block             model
+================  ==================================================================================
+vctrl_dac         VCTRL is the table entry of the trim code while ``cal_en`` is high, VDD otherwise
+canary_set        static failure voltage interpolated in the (VCTRL, failure) table of the 16 codes,
+                  and a high node that decides each trial in HOLD (below)
+rail_dac          VSET is the table entry of the rail code
+ldo               VRAIL settles first-order toward gain x VSET + offset - Rout x I_load, with the
+                  calibration time constant while ``cal_en`` is high and the sleep one otherwise
+hold_sw, act_sw   VARRAY is VDD while ``to_rail`` is low, else VRAIL less the hold switch's drop
+array leakage     current against VARRAY, interpolated in log current between the run's points
+================  ==================================================================================
+
+The canary carries its decision, not only its static failure. At the RESET release its high node
+starts ``canary_kick_mv`` below the rail. In HOLD, below the static failure, it falls at
+(I_load - I_header) / C with I_header = I_load x exp((VRAIL - Vfail) / ``canary_slope_mv``), and
+at or above the failure it climbs back to the rail. It flags once the node is less than
+``canary_flag_mv`` above 0 V, and stays flagged until the next RESET. A model that flagged every
+trial below the static failure would store a code near that failure at tt and sf_hot, where the
+transistors store code 1 because no flag arrives within HOLD.
+
+Parameter runs
+--------------
+
+The bench runs five plain ngspice decks in its run folder, each on the corner's header and the
+netlists that signoff gives it. The canary set is the netlist that Magic extracts from the drawn
+set, every other block is schematic.
+
+================  ==================================================================================
+deck              what it runs
+================  ==================================================================================
+``canary.sp``     canary set with the VCTRL DAC and the bias: failure voltage at each of the 16 trim
+                  codes (VRAIL swept down in HOLD to the first flag, 5 mV then 1 mV, as the canary
+                  bench does it) and VCTRL at each code; then at trim code 9 the load current, the
+                  comparators' flag level, a header-off fall and five decision trials
+``rail.sp``       rail DAC alone over its 64 codes; LDO alone at 8 VSET levels with the 10 uA bleed,
+                  and at 3 levels with the 1 uA bleed with and without 2 uA of extra load; hold_sw
+                  carrying 10 uA at 0.40 V
+``settle.sp``     rail DAC and LDO stepped from code 16 to 32 and back, with each bleed
+``leakage.sp``    the 16 x 16 array, checkerboard written, swept down from 1.8 V to 0.3 V
+``search.sp``     the transistor search (below)
+================  ==================================================================================
+
+The canary's decision parameters come from the canary that falls fastest with its header off:
+
+- ``canary_iload_na`` is the current that its high node draws with the node held at 0.4 V in HOLD
+  and VCTRL parked at VDD, so that the header carries nothing.
+- ``canary_cnode_ff`` is that current over the node's fall rate in a HOLD with the header off
+  (between 0.45 and 0.35 V, from a 0.6 V rail). The node and VVDD fall together there, so this is
+  the capacitance that the decision sees.
+- ``canary_flag_mv`` is the high node's level above the low node where its comparator flags, with
+  the high node forced down from 0.45 V.
+- ``canary_kick_mv`` is the high node's drop in the 300 ns after the RESET release, 10 mV above
+  the static failure.
+- ``canary_slope_mv`` is fitted to the decision trials: RESET and 14 us of HOLD at 10 mV above and
+  10, 20, 40 and 80 mV below the static failure (not below 0.30 V). The fit takes the slope whose
+  flag times best match the first flag of the six canaries in log time, and counts a trial
+  without a flag against any slope that would flag it within the 14 us
+  (``avertbitloss/model_params.py``).
+
+When no trial flags, as at tt, ss_cold and sf_hot, the slope is the smallest that keeps every
+trial unflagged for 14 us. It then says only that the canary decides slowly, which is all the
+search can see.
+
+The LDO's gain and offset are a line through the 8 points with the calibration bleed, because
+the search runs in that bias. Its output resistance is taken at the held rails, with the sleep
+bleed. Each time constant is the mean of the rising and falling step's time to 1 - 1/e of the
+change. The rail's steps are the DAC's 64 taps through the LDO's transfer, and give two rows of
+their own, ``rail_step_min`` and ``rail_step_max`` (5 to 15 mV at every corner).
+
+Transistor search
+-----------------
+
+The reference is the IP without the array on the nominal die at trim code 9 (R33 of the design
+review): ``spice/avertbitloss.spice`` with the d_cosim controller and the interface cells, VDD and
+VREF through their source impedances, the pins through 100 Ohm with 2 ns edges, a 1 MHz clock,
+and 2 pF on VARRAY in place of the array. Sleep rises at 3 us, and the transient stops at 83 us,
+a few cycles after ``ready`` (74 cycles after sleep). The stored code is read from the code pins.
+At trim code 9 the canary fails near 0.36 to 0.40 V at every corner, so the trials next to the
+failure decide the code and the model's decision is tested.
+
+Agreement
+---------
+
+The table gives one run of ``signoff sim signoff/avertbitloss.toml model --corner C`` at each
+corner, nominal die, extracted canary set and schematic blocks elsewhere. Every corner agrees
+exactly. The static column is the code that a canary flagging every trial below its static
+failure would store (lowest code whose static rail reaches the failure at trim code 9), which is
+6 to 9 LSB off at tt, ss_cold and sf_hot.
+
+=========  ===========  ==========  =======  ======  ==========  =============  ========
+corner     transistors  model       error    static  code 9      cal cycles     CPU
+           code         code        (LSB)    code    failure     (transistors,  (s)
+                                                     (mV)        model)
+=========  ===========  ==========  =======  ======  ==========  =============  ========
+tt         1            1           0        9       385         74, 74         144
+ss_cold    1            1           0        7       371         74, 74         188
+ff_hot     10           10          0        10      401         74, 74         193
+sf_hot     1            1           0        10      396         74, 74         161
+fs_hot     6            6           0        6       362         74, 74         163
+=========  ===========  ==========  =======  ======  ==========  =============  ========
+
+The decision parameters of the same runs, and the flag times of the five trials at trim code 9
+(block run of the canary set, extracted) beside the model's own for the same trials:
+
+=========  ======  ======  ======  ======  =======  ===========================  ===========================
+corner     I_load  C       kick    flag    slope    flag time at 10, 20, 40,     model's flag time (us)
+           (nA)    (fF)    (mV)    (mV)    (mV)     80 mV below failure (us)
+=========  ======  ======  ======  ======  =======  ===========================  ===========================
+tt         0.171   10.6    87.8    167     256      none, none, none, 11.6       195, 91, 39, 11.6
+ss_cold    0.0015  0.13    92.2    147     158      none (and 1.3 us 10 mV       168, 80, 35, 14.2
+                                                    above failure)
+ff_hot     9.30    31.0    82.0    192     32.1     1.14, 0.74, 0.49, 0.34       1.47, 0.77, 0.41, 0.17
+sf_hot     0.117   6.5     88.2    187     456      none                         285, 131, 54, 14.1
+fs_hot     13.1    65.8    83.7    195     4.0      0.40, 0.34, 0.30, 0.29       0.40, 0.32, 0.22, 0.11
+                                                    (62 mV, floor 0.30 V)
+=========  ======  ======  ======  ======  =======  ===========================  ===========================
+
+"None" means no flag within 14 us of HOLD. The search needs a flag about 8 us into its 9-cycle
+HOLD, so the model and the transistors agree on which trials flag wherever the measured and
+modelled times lie on the same side of that mark. At ss_cold the header-off fall (11.8 mV/us) is
+not set by the 1.5 pA load, so C there is only the ratio that the model uses and not the node's
+capacitance. Note also that at ss_cold a trial 10 mV above the failure flagged 1.3 us into HOLD
+in the block run, where the RESET kick alone takes the node to the comparator. The model cannot
+flag above the failure. In the transistor search no trial flagged at ss_cold, so the miss does
+not show in the stored code. At ff_hot and fs_hot the model flags the far trials early, because
+the comparator's own delay of about 0.3 us is not in the model, but every one of them flags well
+within HOLD in both.
+
+The static rail spans 302.3 to 932.2 mV at tt (302.1 to 932.0 mV at ss_cold, 302.6 to 932.4 mV
+at fs_hot), and every step lies between 9.997 and 9.999 mV, so ``rail_step_min`` and
+``rail_step_max`` hold at every corner with the same runs.
+
+A run takes 2.4 to 3.2 CPU minutes (``cpu_s``), of which the canary deck is 69 to 113 s, the
+transistor search 34 to 45 s and the array's leakage 26 to 31 s, with four other runs of other
+benches sharing the machine. The bench's limit is 10 minutes.
+
+Planted fault
+-------------
+
+``tests/faults/rail_unit_long.patch`` draws one unit of the rail DAC's string (between taps 31
+and 32) at twice its length. The ``[[fault]]`` entry expects ``rail_step_max`` to fail. With the
+patch applied to a copy of the project, the bench at tt gave a largest step of 19.4 mV and a
+smallest of 9.96 mV, and the model still agreed with the transistors (code 1). Only that run was
+made, not ``signoff run --only faults``, which would have run every fault of the configuration.
+
+Records
+-------
+
+``make model-records`` runs the block runs and the model alone (``MODEL_SEARCH=0``, no transistor
+search) at trim code 9 over 0 to 70 C in 5 K steps at each process's supply, and over 1.62 to
+1.98 V at each process's temperature, and writes ``doc/model_records.rst``.
