@@ -47,11 +47,11 @@ LEAK_RAILS = (0.30, 0.45, 0.60, 0.75, 0.90, 1.20, 1.80)
 # resistance at three held rails in the sleep bias
 TAP_LEVELS = tuple(round(0.150 + 0.045 * i, 3) for i in range(8))
 ROUT_LEVELS = (0.155, 0.2, 0.3)
+ROUT_LOAD = 2e-6
 LDO_RUNS = (("cal", (1, 0), 0, TAP_LEVELS), ("sleep", (0, 1), 0, ROUT_LEVELS),
-            ("sleep", (0, 1), 2e-6, ROUT_LEVELS))
+            ("sleep", (0, 1), ROUT_LOAD, ROUT_LEVELS))
 SETTLE_CODES = (16, 32)
 SETTLE_TIMES = (2e-6, 12e-6, 22e-6)
-ROUT_LOAD = 2e-6
 HOLD_CURRENT = 10e-6
 HOLD_RAIL = 0.40
 
@@ -203,10 +203,10 @@ def canary_deck(header, cells, vdd, vref):
         "setplot const",
         f"let vfail = -1 * unitvec({TRIM_CODES})",
         "op",
-        f"alter VRST dc = 0",
+        "alter VRST dc = 0",
         f"alter VRSTB dc = {vdd}",
         f"alter VHOLD dc = {vdd}",
-        f"alter VHOLDB dc = 0",
+        "alter VHOLDB dc = 0",
         f"set half = {vdd / 2}",
         "set prev = -1",
     ]
@@ -295,11 +295,9 @@ def canary_deck(header, cells, vdd, vref):
 
     # load current: header off (VCTRL parked at VDD), each high node forced at 0.4 V
     lines += [
-        f"alter VEN dc = 0",
+        "alter VEN dc = 0",
         f"alter VENB dc = {vdd}",
         "alter VRAIL dc = 0.6",
-        *[f"alter RFORCE{k} = 1" for k in range(6)],
-        "op",
     ]
     for k in range(6):
         others = [j for j in range(6) if j != k]
@@ -311,13 +309,13 @@ def canary_deck(header, cells, vdd, vref):
         lines += [f"alter RFORCE{j} = 1e18" for j in others]
         lines += [
             f"alter RFORCE{k} = 1",
-            f"dc VFORCE 0.45 0 -0.005",
+            "dc VFORCE 0.45 0 -0.005",
             f"let diff = v(xset.{HIGH_NODES[k]}) - v(xset.{LOW_NODES[k]})",
-            f"let level = -1",
+            "let level = -1",
             f"if v(f{k})[0] < $half",
             f"  if vecmax(v(f{k})) > $half",
             f"    meas dc vflag when v(f{k}) = $half rise = 1",
-            f"    meas dc level find diff at = vflag",
+            "    meas dc level find diff at = vflag",
             "  end",
             "end",
             f"echo \"flag_level{k} = $&level\"",
@@ -326,7 +324,6 @@ def canary_deck(header, cells, vdd, vref):
     lines += [f"alter RFORCE{k} = 1e18" for k in range(6)]
 
     # header off in HOLD: the high node falls at I_load / C
-    window = [f"{t * 1e6:.3f}u" for t in LOAD_WINDOW]
     release = TRIAL_RESET
     lines += [
         f"alterparam vt0 = {LOAD_RAIL}",

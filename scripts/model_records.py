@@ -39,9 +39,32 @@ def table(rows, key):
     return out + [rule, ""]
 
 
-def main(root, target):
+def transfers(folder):
+    """{"rail": [(VSET, VRAIL)], "trim": [(VCTRL, failure)]} of one run, from its transfers.txt."""
+    result = {"rail": [], "trim": []}
+    for line in (folder / "transfers.txt").read_text().splitlines():
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        if fields[0] not in result or len(fields) != 4:
+            raise ModelError(f"{folder / 'transfers.txt'}: {line!r}")
+        result[fields[0]].append((float(fields[2]), float(fields[3])))
+    if len(result["rail"]) != 64 or len(result["trim"]) != 16:
+        raise ModelError(f"{folder / 'transfers.txt'} does not hold 64 rail and 16 trim codes")
+    return result
+
+
+def simple_table(header, rows):
+    widths = [max(len(line[i]) for line in [header] + rows) for i in range(len(header))]
+    rule = " ".join("=" * width for width in widths)
+    body = [" ".join(text.ljust(width) for text, width in zip(line, widths)) for line in rows]
+    return [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)), rule] + body + [rule, ""]
+
+
+def main(root, target, processes):
     lines = [".. made by scripts/model_records.py from the runs of make model-records", ""]
-    for process in PROCESSES:
+    corner_runs = {}
+    for process in processes:
         for sweep, key in (("temp", "temp"), ("vdd", "vdd")):
             logs = sorted((root / process / sweep).rglob("command.log"))
             if not logs:
@@ -49,12 +72,30 @@ def main(root, target):
             rows = sorted((point(log.parent) for log in logs), key=lambda row: row[key])
             title = f"{process}, {'temperature' if key == 'temp' else 'supply'}"
             lines += [title, "~" * len(title), ""] + table(rows, key)
+            if sweep == "vdd":
+                # the point at the process corner's own supply
+                supply = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98, "sf_hot": 1.62, "fs_hot": 1.98}[process]
+                folder = next((log.parent for log in logs if abs(point(log.parent)["vdd"] - supply) < 1e-6), None)
+                if folder is None:
+                    raise ModelError(f"no {process} run at {supply} V")
+                corner_runs[process] = transfers(folder)
+
+    title = "Rail DAC and static rail (mV) at each corner"
+    header = ["code"] + [f"{process} VSET" for process in processes] + [f"{process} VRAIL" for process in processes]
+    rows = [[str(code)] + [f"{corner_runs[p]['rail'][code][0] * 1e3:.2f}" for p in processes]
+            + [f"{corner_runs[p]['rail'][code][1] * 1e3:.2f}" for p in processes] for code in range(64)]
+    lines += [title, "~" * len(title), ""] + simple_table(header, rows)
+    title = "VCTRL DAC and canary failure (mV) at each corner"
+    header = ["trim"] + [f"{process} VCTRL" for process in processes] + [f"{process} failure" for process in processes]
+    rows = [[str(code)] + [f"{corner_runs[p]['trim'][code][0] * 1e3:.1f}" for p in processes]
+            + [f"{corner_runs[p]['trim'][code][1] * 1e3:.1f}" for p in processes] for code in range(16)]
+    lines += [title, "~" * len(title), ""] + simple_table(header, rows)
     Path(target).write_text("\n".join(lines))
 
 
 if __name__ == "__main__":
     try:
-        main(Path(sys.argv[1]), sys.argv[2])
+        main(Path(sys.argv[1]), sys.argv[2], sys.argv[3:] or PROCESSES)
     except (ModelError, OSError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         sys.exit(1)
