@@ -58,9 +58,10 @@ The canary's decision parameters come from the canary that falls fastest with it
 
 - ``canary_iload_na`` is the current that its high node draws with the node held at 0.4 V in HOLD
   and VCTRL parked at VDD, so that the header carries nothing.
-- ``canary_cnode_ff`` is that current over the node's fall rate in a HOLD with the header off
-  (between 0.45 and 0.35 V, from a 0.6 V rail). The node and VVDD fall together there, so this is
-  the capacitance that the decision sees.
+- ``canary_cnode_ff`` is that current over the node's fall rate in a HOLD with the header off,
+  from a 0.6 V rail (between 0.45 and 0.35 V, or from 0.5 to 10 us after the release where the
+  node does not reach 0.35 V). The node and VVDD fall together there, so this is the capacitance
+  that the decision sees.
 - ``canary_flag_mv`` is the high node's level above the low node where its comparator flags, with
   the high node forced down from 0.45 V.
 - ``canary_kick_mv`` is the high node's drop in the 300 ns after the RESET release, 10 mV above
@@ -71,8 +72,8 @@ The canary's decision parameters come from the canary that falls fastest with it
   without a flag against any slope that would flag it within the 14 us
   (``avertbitloss/model_params.py``).
 
-When no trial flags, as at tt, ss_cold and sf_hot, the slope is the smallest that keeps every
-trial unflagged for 14 us. It then says only that the canary decides slowly, which is all the
+When no trial below the failure flags, as at ss_cold and sf_hot, the slope is the smallest that
+keeps every trial unflagged for 14 us. It then says only that the canary decides slowly, which is all the
 search can see.
 
 The LDO's gain and offset are a line through the 8 points with the calibration bleed, because
