@@ -522,7 +522,7 @@ def trim_search(spice, target, vdd):
 # Sequence
 
 def sequence(spice, periphery, vdd, temp, trim):
-    saves = ["v(varray)", "v(ready)", "v(error)", "v(xip.vrail)", "i(vdd)", "i(vref)"]
+    saves = ["v(varray)", "v(ready)", "v(error)", "v(array_ok)", "v(xip.vrail)", "i(vdd)", "i(vref)"]
     saves += [f"v(code{i})" for i in range(6)]
     saves += [f"v(bl{c})" for c in range(COLUMNS)] + [f"v(blb{c})" for c in range(COLUMNS)]
     spice.command(f"option temp={temp}\nalter vtrimset dc = {trim}")
@@ -530,6 +530,10 @@ def sequence(spice, periphery, vdd, temp, trim):
     # nodes of the canaries and switch trees (11 iterations a time point without it, 4 with).
     # It is below a femtoampere at these rails.
     spice.command("delete all\nsave " + " ".join(saves) + f"\n{TRAN_OPTIONS}\ntran 20n {T_END} 0 {TRAN_MAX_STEP} uic\n{DC_OPTIONS}")
+
+    # waveform for the datasheet's sequence plot
+    codes = " ".join(f"v(code{i})" for i in range(6))
+    spice.command(f"wrdata sequence.dat v(varray) v(xip.vrail) v(ready) v(array_ok) v(error) {codes}")
 
     half = vdd / 2
     commands = [f"let diff{c} = v(bl{c}) - v(blb{c})" for c in range(COLUMNS)]
