@@ -99,8 +99,8 @@ The figure shows one retention sequence at tt on the nominal die (schematic bloc
 extracted canary set): the checkerboard written at 1.8 V, the first sleep with its six trials on
 VRAIL and the switch-over onto code 1, 20 us of hold, the wake and read, the inverse pattern and
 the second sleep, which reuses the code. The run is ``signoff sim signoff/avertbitloss.toml
-retention --corner tt --samples 0 --out build/C/retention_tt`` on a copy of the project whose
-retention bench also writes the waveform (``sequence.dat``). It printed 0 bit errors,
+retention --corner tt --samples 0``, whose retention bench writes the waveform
+(``sequence.dat``) that ``make plots`` draws. It printed 0 bit errors,
 ``cal_cycles = 74``, ``reuse_cycles = 7``, a held rail of 313.5 mV and a standby current of
 2.54 uA. The code pins show the stored code only, so the trial codes are seen on VRAIL.
 

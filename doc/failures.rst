@@ -371,3 +371,14 @@ Fix: before the transient the wordline inputs take a corner at the midpoint of e
 which forces a time point there and short steps through the write, and the write time is the
 interpolated crossing of the node difference less that midpoint. The ff_hot figures became 0.244
 to 0.253 ns and the tt figures 0.379 to 0.408 ns (schematic, ``doc/cell_margin.rst``).
+
+Bit errors that do not follow the margin
+----------------------------------------
+
+In the thirty-sample run at tt (``retention_30.rst``, extracted canary set) samples 4 and 24 held
+their arrays 37.7 and 38.7 mV above the worst cell and read 126 and 51 bits wrong, while samples
+10, 18 and 27, held 3 to 10 mV below their worst cells, read every bit. The lowest VARRAY after
+the switch-over stayed above the worst cell on samples 4 and 24. A retention failure alone
+cannot give that pattern, and it matches the reads that move with the solver settings (above).
+Not fixed. The bench must read each cell's own nodes at the end of each phase, so that every
+wrong read is placed in the write, the hold, the wake or the read.
