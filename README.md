@@ -45,7 +45,12 @@ not yet built, stand in `signoff/pending`.
 | ldo_pm_cal | at least 45 deg | 95.5 (fs_hot) to 96.6 deg (sf_hot) | CI, ldo_loop at every corner, schematic |
 | cell write and read (own rows) | no error; 300 / 200 mV of margin | no error; at least 385 mV write, 315 mV read | cell_margin, three samples a corner, schematic |
 | canary set DRC and LVS | clean, match | clean, match; 13,166 um2 | CI, signoff/canary_set.toml, drawn set |
-| model_agreement, logic_bench, logic_reset, flow rows | | not built yet | |
+| model_agreement | at most 2 LSB | 0 at every corner (stored codes 1, 1, 10, 1 and 6 at tt, ss_cold, ff_hot, sf_hot and fs_hot) | model bench at every corner, nominal die, trim code 9, extracted set (`doc/model.rst`) |
+| rail step (own rows) | 5 to 15 mV | 9.997 to 9.999 mV | model bench's block runs at every corner, schematic |
+| logic_bench | 0 failures | 0 of 93,247 checks in 10 cases | logic bench, controller RTL in the model, Icarus (`doc/controller.rst`) |
+| logic_reset | 0 unknowns | 0 | logic bench, Icarus |
+| flow_route | 0 violations | 0 | flow script, ORFS sky130hd (`doc/controller.rst`) |
+| flow_setup, flow_hold | at least 0 ns | setup 797.8 ns, hold 0.202 ns (worst of slow and fast, 5% derate) | flow script, routed controller with extracted parasitics |
 
 The retention figures come from CI's `signoff run signoff/avertbitloss.toml` (three mismatch
 samples at each corner, and the nominal die at tt). The canary, ldo_loop and cell_margin figures
@@ -62,10 +67,17 @@ stores code 1 (0.31 V). That holds the ss_cold and sf_hot dice, but leaves the t
 reach of code 15, and ff_hot sample 2 lost one bit at wake, when act_sw lifts VARRAY to VDD in
 under a nanosecond (`doc/failures.rst`).
 
-`doc/canary_map.rst` describes the canary and its map at every corner, `doc/canary_layout.rst` the
-drawn set, `doc/cell_margin.rst` the bit cell's margins, `doc/retention_profile.rst` the retention
-bench and its run time, `doc/crossings.rst` the runs at the crossings of the ranges, and
-`doc/recalibration.rst` the recalibration record.
+The model, logic, flow and rail step figures come from `signoff sim` runs of their benches, made
+while they were built. The thirty-sample run at tt (`make retention-30`, `doc/retention_30.rst`)
+stored code 1 on 21 of 30 dice, met rail_margin on 7 and read every bit on 23.
+
+`doc/datasheet.rst` is the page to read first: ports, modes, operation, the standby current by
+block and every row's figures. `doc/canary_map.rst` describes the canary and its map at every
+corner, `doc/canary_layout.rst` the drawn set, `doc/cell_margin.rst` the bit cell's margins,
+`doc/retention_profile.rst` the retention bench and its run time, `doc/retention_30.rst` the
+thirty-sample run, `doc/model.rst` the real-number model and its agreement, `doc/controller.rst`
+the controller, its logic bench and its flow, `doc/crossings.rst` the runs at the crossings of
+the ranges, and `doc/recalibration.rst` the recalibration record.
 
 ## Recalibration
 
@@ -81,8 +93,9 @@ yet met at every corner (`signoff/pending`). The record behind it is `make recal
 ## Setting up and running
 
 The project needs the tools of the `chip` machine image: ngspice 45, Verilator, Icarus Verilog,
-Yosys, Magic, Netgen, KLayout with its Python module, the sky130A PDK under `$PDK_ROOT`, and
-`signoff`, the sign-off command installed on the machine. `signoff` judges every row of the
+Yosys, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout with its
+Python module, the sky130A PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
+the machine. `signoff` judges every row of the
 specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 every failure is listed in `signoff/pending`.
 
@@ -95,7 +108,7 @@ and the tests with
     python3 -m pip install pytest numpy && python3 -m pytest -q tests
 
 `make` builds the generated netlists, the d_cosim library of the controller and the canary set's
-layout first. A retention run takes 20 to 30 minutes of one core and about 2 GB of memory, and
+layout first. A retention run takes 10 to 30 minutes of one core and about 2 GB of memory, and
 `signoff sim` runs the three mismatch samples of the corner beside the nominal run, so keep the
 number of parallel runs within both the cores and the memory.
 
@@ -104,6 +117,12 @@ number of parallel runs within both the cores and the memory.
 | `make retention`, `make canary`, `make ldo`, `make cell-margin` | one bench at `CORNER` (default tt) |
 | `make layout` | the canary set's GDS in `build/gds/` |
 | `make logic`, `make cosim-smoke` | the controller's testbench, and a d_cosim run of it |
+| `make logic-bench` | the controller RTL inside the real-number model against a cycle reference, and the reset test |
+| `make flow` | the controller through the stock OpenROAD flow on sky130hd, with its slack and violations |
+| `make retention-30` | the retention bench on thirty mismatch samples at tt (long) |
+| `make model-records` | the model's stored code over temperature and supply at each process, and both DAC transfers (long) |
+| `make standby` | each block's current in sleep at tt |
+| `make plots`, `make datasheet-table` | the datasheet's plots and its row table from sign-off run folders (needs matplotlib, `pip install ".[plot]"`) |
 | `make canary-map` | the canary map at every corner, with mismatch (long) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make recal` | the recalibration record (long) |
@@ -119,7 +138,9 @@ configuration in `signoff/`, and prints the minutes of each bench, its processor
 |---|---|
 | `spice/` | one block a file, hand-written SPICE subcircuits (the array and the rail DAC are generated by `scripts/`) |
 | `rtl/`, `cosim/` | the controller in SystemVerilog, its testbench and the d_cosim wrapper |
-| `benches/` | ngspice benches, the retention bench's driver and the crossings configuration |
+| `model/` | the real-number SystemVerilog model of the IP, one block a file, and its calibration run |
+| `flow/` | the controller's OpenROAD flow configuration, constraints and script |
+| `benches/` | ngspice benches, the retention, model and logic benches' drivers, and the crossings and standby configurations |
 | `scripts/` | netlist generators, the canary set's layout script, the canary map |
 | `avertbitloss/` | measurement code: retention voltage from butterfly curves, trim choice |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
