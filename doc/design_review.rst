@@ -21,14 +21,17 @@ a run that does not exist yet, and its row stands in ``signoff/pending``.
      - serious
      - A stress load on the canary nodes, on only in HOLD, sized from the canary map. The first
        cut uses 3 nA on both nodes, mirrored from the bias.
-     - Canary bench ``decision_us`` at every corner (0.75 to 2.84 us). rail_margin and
-       model_agreement are later.
+     - Canary bench ``decision_us`` at every corner (0.75 to 2.84 us). rail_margin, and
+       model_agreement at every corner (``model.rst``).
    * - R2
      - ss_cold, a failed trial followed by a higher one. The PMOS reset device at Vsg = VRAIL
        cannot rewrite the canary within one RESET cycle.
      - serious
      - NMOS bypass across the header, high-side access device to VRAIL and low-side to 0 V in RESET.
-     - Canary bench ``reset_recovers`` at every corner (1 at all five).
+     - Canary bench ``reset_recovers`` at every corner. The bench judges recovery only after a
+       flagged trial, so at tt, where the extracted set flags no trial one LSB below failure, it
+       prints 0 and ``decision_us`` reads missing (``canary_decision_tt`` in
+       ``signoff/pending``).
    * - R3
      - Code 63 (0.93 V) at VDD = 1.62 V. A pfet pair cannot take the input, and NMOS taps and an
        NMOS hold switch are nearly off.
@@ -48,7 +51,9 @@ a run that does not exist yet, and its row stands in ``signoff/pending``.
      - Three seeds at five corners. The canary spread is wider than the margin window.
      - serious
      - The per-die trim takes up the canary offset. The header is wide.
-     - rail_margin over 5 corners and 3 seeds. The 30-seed make target is later.
+     - rail_margin over 5 corners and 3 seeds, and ``make retention-30`` at tt
+       (``retention_30.rst``): 7 of 30 dice inside the window, because 21 store code 1 with no
+       trial flagged.
    * - R6
      - Wake at ff_hot with a break-before-make, and sleep entry dumping the array's charge onto VRAIL.
      - serious
@@ -60,7 +65,8 @@ a run that does not exist yet, and its row stands in ``signoff/pending``.
      - minor, not adopted
      - A dead comparator already ends in ``error`` (R10), and a search with no failure rightly
        stores code 1.
-     - Controller testbench cases "no failure" and "stuck comparator" (``make logic``).
+     - Controller testbench cases "no failure" and "stuck comparator" (``make logic``), and the
+       logic bench's edge cases around the model (``controller.rst``).
    * - R8
      - The pass device sized for Vsg = VDD - 0.45 V needs W/L of 10^4 or more.
      - minor
@@ -75,7 +81,8 @@ a run that does not exist yet, and its row stands in ``signoff/pending``.
      - A comparator whose enable never arrives reads "hold" and gives code 1.
      - minor
      - The disabled comparator output is parked at "fail".
-     - Controller testbench "stuck comparator". The circuit fault that cuts an enable is later.
+     - Controller testbench "stuck comparator", and the logic bench's two stuck comparators
+       around the model. The circuit fault that cuts an enable is later.
    * - R11
      - First trial released before VRAIL reaches it, at 70 C.
      - minor
@@ -86,7 +93,8 @@ a run that does not exist yet, and its row stands in ``signoff/pending``.
      - minor
      - The code is stored only after the sixth trial, and an abandoned search leaves the array
        on VDD.
-     - Controller testbench cases for sleep falling mid-search and in the last trial.
+     - Controller testbench cases for sleep falling mid-search and in the last trial, and the
+       logic bench's sleep dropped after each cycle of a search and of a reuse.
    * - R13
      - Write at fs_hot with the cell at 1.98 V and the wordline at 1.8 V.
      - minor
@@ -220,3 +228,32 @@ findings R15 to R22.
      - minor
      - A 0 V source between VARRAY and the array's supply pin measures the cells alone.
      - leak_ratio printed at every corner.
+
+The model findings of the later review are taken in with the real-number model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * -
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R29
+     - The model at tt. A canary model that flags every trial below the static failure stores a
+       code near the failure, while the transistors store code 1 because no flag arrives.
+     - serious
+     - The model's canary flags a trial only when its high node, released at the rail less the
+       RESET kick, falls at (I_load - I_header) / C to the comparator's level within HOLD, with
+       the load, capacitance, kick, flag level and header slope taken from the model bench's
+       block runs at the corner (``model.rst``). The static canary would be 6 to 9 LSB off at tt,
+       ss_cold and sf_hot.
+     - model_agreement at every corner: 0 LSB at all five in the model bench's runs.
+   * - R33
+     - The nominal die at its own trim fails below code 1 at most corners, so every model agrees
+       with the transistors trivially.
+     - serious
+     - The reference is the transistor search of the nominal die without the array at trim code
+       9, where the canary fails at 362 to 401 mV.
+     - model_agreement at every corner.
