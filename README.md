@@ -107,6 +107,12 @@ and the tests with
 
     python3 -m pip install pytest numpy && python3 -m pytest -q tests
 
+On a fresh clone with an empty HOME, `make retention` built everything and ran the nominal tt
+die and its three mismatch samples in 9.5 minutes on 8 cores (36 CPU minutes), and the tests
+passed (136). `signoff sim` prints each row of the bench as met or missed and exits non-zero while
+one misses, as rail_margin at tt and the stretch row leak_ratio do today, so `make` then ends
+with an error after the figures; the runs are in `build/signoff/avertbitloss.sim.retention/`.
+
 `make` builds the generated netlists, the d_cosim library of the controller and the canary set's
 layout first. A retention run takes 10 to 30 minutes of one core and about 2 GB of memory, and
 `signoff sim` runs the three mismatch samples of the corner beside the nominal run, so keep the
