@@ -32,11 +32,7 @@ def point(folder):
 def table(rows, key):
     header = [key] + [label for _, label in COLUMNS]
     cells = [[f"{row[key]:g}"] + [f"{row[name]:g}" for name, _ in COLUMNS] for row in rows]
-    widths = [max(len(line[i]) for line in [header] + cells) for i in range(len(header))]
-    rule = " ".join("=" * width for width in widths)
-    out = [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)), rule]
-    out += [" ".join(text.ljust(width) for text, width in zip(line, widths)) for line in cells]
-    return out + [rule, ""]
+    return simple_table(header, cells)
 
 
 def transfers(folder):
@@ -57,16 +53,20 @@ def transfers(folder):
 def simple_table(header, rows):
     widths = [max(len(line[i]) for line in [header] + rows) for i in range(len(header))]
     rule = " ".join("=" * width for width in widths)
-    body = [" ".join(text.ljust(width) for text, width in zip(line, widths)) for line in rows]
-    return [rule, " ".join(text.ljust(width) for text, width in zip(header, widths)), rule] + body + [rule, ""]
+    row = lambda line: " ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip()
+    return [rule, row(header), rule] + [row(line) for line in rows] + [rule, ""]
 
 
-def main(root, target, processes):
+def main(root, target, processes, partial=False):
     lines = [".. made by scripts/model_records.py from the runs of make model-records", ""]
     corner_runs = {}
+    missing = []
     for process in processes:
         for sweep, key in (("temp", "temp"), ("vdd", "vdd")):
             logs = sorted((root / process / sweep).rglob("command.log"))
+            if not logs and partial:
+                missing.append(f"{process} {'temperature' if key == 'temp' else 'supply'}")
+                continue
             if not logs:
                 raise ModelError(f"no runs under {root / process / sweep}")
             rows = sorted((point(log.parent) for log in logs), key=lambda row: row[key])
@@ -80,6 +80,9 @@ def main(root, target, processes):
                     raise ModelError(f"no {process} run at {supply} V")
                 corner_runs[process] = transfers(folder)
 
+    if missing:
+        lines += ["Not run: " + ", ".join(missing) + ".", ""]
+    processes = [process for process in processes if process in corner_runs]
     title = "Rail DAC and static rail (mV) at each corner"
     header = ["code"] + [f"{process} VSET" for process in processes] + [f"{process} VRAIL" for process in processes]
     rows = [[str(code)] + [f"{corner_runs[p]['rail'][code][0] * 1e3:.2f}" for p in processes]
@@ -95,7 +98,10 @@ def main(root, target, processes):
 
 if __name__ == "__main__":
     try:
-        main(Path(sys.argv[1]), sys.argv[2], sys.argv[3:] or PROCESSES)
+        arguments = sys.argv[1:]
+        partial = "--partial" in arguments
+        arguments = [item for item in arguments if item != "--partial"]
+        main(Path(arguments[0]), arguments[1], arguments[2:] or PROCESSES, partial)
     except (ModelError, OSError) as error:
         print(f"model_records: {error}", file=sys.stderr)
         sys.exit(1)
