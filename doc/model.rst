@@ -145,6 +145,13 @@ The static rail spans 302.3 to 932.2 mV at tt (302.1 to 932.0 mV at ss_cold, 302
 at fs_hot), and every step lies between 9.997 and 9.999 mV, so ``rail_step_min`` and
 ``rail_step_max`` hold at every corner with the same runs.
 
+Two more points at tt test the decision where flags start to arrive
+(``signoff sim signoff/avertbitloss.toml model --corner tt --at temp=50,70``, same netlists). At
+50 C the transistors store code 6 and the model code 5 (1 LSB), at 70 C both store code 7. At
+50 C the block run flags the trials 20, 40 and 80 mV below the failure after 8.9, 5.0 and 2.7 us,
+and the model after 12.0, 5.4 and 1.6 us, so the trial that lies near the 8 us mark is the one
+the two can disagree on.
+
 A run takes 2.4 to 3.2 CPU minutes (``cpu_s``), of which the canary deck is 69 to 113 s, the
 transistor search 34 to 45 s and the array's leakage 26 to 31 s, with four other runs of other
 benches sharing the machine. The bench's limit is 10 minutes.
@@ -163,4 +170,15 @@ Records
 
 ``make model-records`` runs the block runs and the model alone (``MODEL_SEARCH=0``, no transistor
 search) at trim code 9 over 0 to 70 C in 5 K steps at each process's supply, and over 1.62 to
-1.98 V at each process's temperature, and writes ``doc/model_records.rst``.
+1.98 V at each process's temperature, and writes ``doc/model_records.rst`` with both DACs' full
+transfers at each corner. A whole record is about 100 runs of 2 to 3 CPU minutes.
+
+The record in ``doc/model_records.rst`` is partial: the temperature sweep at tt and the supply
+sweeps named there were run, with the targets' own commands, and the rest were not. At tt the
+model stores code 1 up to 30 C and then climbs to code 7 at 60 to 70 C, because the replica load
+grows with temperature and the trials next to the failure start to flag within HOLD (the fitted
+slope falls from about 250 to 51 mV). The failure voltage at code 9 itself drifts only from 390
+to 377 mV. The transistor search at 50 and 70 C (above) stored codes 6 and 7, against the model's 5 and 7.
+Across the supply range at tt the model stores code 1 throughout.
+
+.. include:: model_records.rst
