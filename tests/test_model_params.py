@@ -164,3 +164,12 @@ def test_format_params_refuses_a_missing_name():
     del values["canary_slope_mv"]
     with pytest.raises(ModelError):
         mp.format_params(values, "test")
+
+
+@pytest.mark.parametrize("short_code", [1, 63])
+def test_rail_steps_find_a_short_unit_at_either_end(short_code):
+    vset = [0.150 + 0.005 * code - (0.0025 if code >= short_code else 0.0) for code in range(64)]
+    steps = mp.rail_steps_mv(vset, [0.1, 0.5], [0.2, 1.0])
+    assert min(steps) == pytest.approx(5.0)
+    assert steps.index(min(steps)) == short_code - 1
+    assert max(steps) == pytest.approx(10.0)
