@@ -382,3 +382,12 @@ the switch-over stayed above the worst cell on samples 4 and 24. A retention fai
 cannot give that pattern, and it matches the reads that move with the solver settings (above).
 Not fixed. The bench must read each cell's own nodes at the end of each phase, so that every
 wrong read is placed in the write, the hold, the wake or the read.
+
+No failure at trim code 0, ss_cold at 1.71 V
+--------------------------------------------
+
+In the model record (``make model-records`` at ss_cold, ``--at vdd=1.71``) the model bench's
+canary deck found no rising comparator flag at trim code 0 in its sweep from 0.95 to 0.1 V, so the bench
+stopped without a parameter file. The same deck found 183 and 190 mV at 1.62 and 1.80 V. Which
+part of the sweep lost the flag was not looked into.
+Not fixed: the point stands as failed in ``doc/model_records.rst``.

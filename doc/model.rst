@@ -73,8 +73,8 @@ The canary's decision parameters come from the canary that falls fastest with it
   (``avertbitloss/model_params.py``).
 
 When no trial below the failure flags, as at ss_cold and sf_hot, the slope is the smallest that
-keeps every trial unflagged for 14 us. It then says only that the canary decides slowly, which is all the
-search can see.
+keeps every trial unflagged for 14 us. It then says only that the canary decides slowly, which
+is all that the search can see.
 
 The LDO's gain and offset are a line through the 8 points with the calibration bleed, because
 the search runs in that bias. Its output resistance is taken at the held rails, with the sleep
@@ -178,7 +178,14 @@ sweeps named there were run, with the targets' own commands, and the rest were n
 model stores code 1 up to 30 C and then climbs to code 7 at 60 to 70 C, because the replica load
 grows with temperature and the trials next to the failure start to flag within HOLD (the fitted
 slope falls from about 250 to 51 mV). The failure voltage at code 9 itself drifts only from 390
-to 377 mV. The transistor search at 50 and 70 C (above) stored codes 6 and 7, against the model's 5 and 7.
-Across the supply range at tt the model stores code 1 throughout.
+to 377 mV. The transistor search at 50 and 70 C (above) stored codes 6 and 7, against the
+model's 5 and 7. Across the supply range at tt the model stores code 1 throughout.
+
+One supply point does not follow its neighbours. At fs_hot and 1.89 V every trim code's failure
+lies about 25 mV above its value at 1.80 and at 1.98 V (378 mV at code 9, against 353 and 362
+mV), and the trials 10 and 20 mV below that failure do not flag, so the model stores code 7
+there against 6 at both neighbours. The cause was not looked into, and no transistor search was
+run at that point. At ss_cold and 1.71 V the bench failed, because the canary deck found no flag
+at trim code 0 (``doc/failures.rst``).
 
 .. include:: model_records.rst

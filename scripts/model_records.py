@@ -14,6 +14,18 @@ COLUMNS = (("model_code", "stored code"), ("model_vrail_mv", "held rail (mV)"),
            ("rail_step_min_mv", "rail step min (mV)"), ("rail_step_max_mv", "rail step max (mV)"))
 
 
+def failed_point(folder, key):
+    """A run that ended without a parameter file, with its error line, placed by its folder's name."""
+    try:
+        value = float(folder.name.rsplit("_", 1)[1])
+    except (IndexError, ValueError):
+        raise ModelError(f"{folder} names no {key}")
+    lines = [line for line in (folder / "command.log").read_text().splitlines() if line.startswith("model: ")]
+    if not lines:
+        raise ModelError(f"{folder} has no parameter file and no error line")
+    return {key: value, "failed": lines[-1][len("model: "):]}
+
+
 def point(folder):
     text = (folder / "params.txt").read_text()
     values = {}
@@ -31,8 +43,10 @@ def point(folder):
 
 def table(rows, key):
     header = [key] + [label for _, label in COLUMNS]
-    cells = [[f"{row[key]:g}"] + [f"{row[name]:g}" for name, _ in COLUMNS] for row in rows]
-    return simple_table(header, cells)
+    cells = [[f"{row[key]:g}"] + ([f"{row[name]:g}" for name, _ in COLUMNS] if "failed" not in row else
+                                   ["failed"] + [""] * (len(COLUMNS) - 1)) for row in rows]
+    notes = [f"At {key} = {row[key]:g} the bench failed: {row['failed']}." for row in rows if "failed" in row]
+    return simple_table(header, cells) + ([" ".join(notes), ""] if notes else [])
 
 
 def transfers(folder):
@@ -69,13 +83,15 @@ def main(root, target, processes, partial=False):
                 continue
             if not logs:
                 raise ModelError(f"no runs under {root / process / sweep}")
-            rows = sorted((point(log.parent) for log in logs), key=lambda row: row[key])
+            rows = sorted((point(log.parent) if (log.parent / "params.txt").is_file()
+                           else failed_point(log.parent, key) for log in logs), key=lambda row: row[key])
             title = f"{process}, {'temperature' if key == 'temp' else 'supply'}"
             lines += [title, "~" * len(title), ""] + table(rows, key)
             if sweep == "vdd":
                 # the point at the process corner's own supply
                 supply = {"tt": 1.8, "ss_cold": 1.62, "ff_hot": 1.98, "sf_hot": 1.62, "fs_hot": 1.98}[process]
-                folder = next((log.parent for log in logs if abs(point(log.parent)["vdd"] - supply) < 1e-6), None)
+                folder = next((log.parent for log in logs if (log.parent / "params.txt").is_file()
+                               and abs(point(log.parent)["vdd"] - supply) < 1e-6), None)
                 if folder is None:
                     raise ModelError(f"no {process} run at {supply} V")
                 corner_runs[process] = transfers(folder)
