@@ -98,8 +98,8 @@ sleep request.
 The figure shows one retention sequence at tt on the nominal die (schematic blocks with the
 extracted canary set): the checkerboard written at 1.8 V, the first sleep with its six trials on
 VRAIL and the switch-over onto code 1, 20 us of hold, the wake and read, the inverse pattern and
-the second sleep, which reuses the code. The run is ``signoff sim signoff/avertbitloss.toml
-retention --corner tt --samples 0``, whose retention bench writes the waveform
+the second sleep, which reuses the code. The run is the nominal tt die of the clean-clone CI
+run of ``signoff run signoff/avertbitloss.toml``, whose retention bench writes the waveform
 (``sequence.dat``) that ``make plots`` draws. It printed 0 bit errors,
 ``cal_cycles = 74``, ``reuse_cycles = 7``, a held rail of 313.5 mV and a standby current of
 2.54 uA. The code pins show the stored code only, so the trial codes are seen on VRAIL.
@@ -201,7 +201,7 @@ point. The blocks are schematic, with the extracted canary set.
      - 2,551.0
      - 2,610
 
-The figures come from ``make standby STANDBY_RUN=build/C/standby_tt`` (tt, nominal die, extracted
+The figures come from ``make standby`` (tt, nominal die, extracted
 canary set, other blocks schematic), which took 113 s of one core. The block currents add up to
 the total drawn from the VDD and VREF sources, and the total lies within 13 nA of the 2.54 uA that
 the retention bench measures over its second hold (standby_current). The plan's budget is shown
@@ -228,17 +228,13 @@ real-number model. "not run" marks a row for which the runs gave no figure.
 .. include:: datasheet_table.rst
 
 ``scripts/datasheet_table.py`` made the table from the spec tables of the runs named above it,
-and ``make datasheet-table TABLE_RUNS="..."`` makes it again from other runs. The
-present table comes from ``signoff sim`` runs of single benches, each with ``--out
-build/C/<run>``: the canary and ldo_loop benches at every corner and the retention bench on the
-nominal tt die (all without mismatch), the cell_margin bench with three samples at every corner,
-the model bench at tt, the logic and flow benches, and the canary bench of ``signoff/canary_set.toml`` at ff_hot and
-fs_hot. No retention run with mismatch and none away from tt went into it, so bit_errors,
-rail_margin and cal_cycles say "not run" here. Their figures from CI's ``signoff run`` stand in
-``README.md``. The model bench ran at tt alone, so model_agreement, rail_step_min and
-rail_step_max have one figure each. Rows
-marked "in signoff/pending" are not met or not built, and ``signoff/pending`` gives the reason for
-each. leak_ratio is a stretch row, gates nothing, and is missed (0.18 on the nominal tt die).
+and ``make datasheet-table TABLE_RUNS="..."`` makes it again from other runs. The present table
+comes from a whole ``.ci/run`` on a clean clone of the project: ``signoff run`` on
+``signoff/avertbitloss.toml`` (the nominal tt die, three mismatch samples at every corner for the
+retention and cell_margin rows, the nominal die at every corner for the others) and on
+``signoff/canary_set.toml``. Rows marked "in signoff/pending" are not met, and
+``signoff/pending`` gives the reason for each. leak_ratio is a stretch row, gates nothing, and
+is missed (0.18 on the nominal tt die).
 
 Canary failure voltage
 ----------------------
@@ -247,9 +243,8 @@ Canary failure voltage
 
 The canary set's failure voltage rises with the trim code at every corner, by 6 to 23 mV a code.
 Code 0 fails at 183 mV (ss_cold) to 264 mV (ff_hot) and code 15 at 494 mV (fs_hot) to 532 mV
-(ff_hot). The figures come from the canary bench, ``signoff sim signoff/avertbitloss.toml canary
---corner C --samples 0 --out build/C/canary_C`` at each corner C, with the extracted canary set
-and the bias and VCTRL DAC from their schematics. The bench finds each code's failure with a 5 mV
+(ff_hot). The figures come from the canary bench of the same CI run at each corner, with the
+extracted canary set and the bias and VCTRL DAC from their schematics. The bench finds each code's failure with a 5 mV
 and then a 1 mV sweep of VRAIL.
 
 LDO loop
@@ -260,9 +255,8 @@ LDO loop
 The loop gain and phase of the LDO, broken at its feedback input with the array as load, at rail
 codes 0, 31 and 63, in sleep (1 uA bleed) and with CAL (10 uA bleed and fourfold OTA bias). At tt
 the loop crosses over near 108 kHz in sleep with at least 67.9 degrees of phase margin, and near
-445 kHz with CAL with at least 96.6 degrees. The curves come from ``signoff sim
-signoff/avertbitloss.toml ldo_loop --corner tt --samples 0 --out build/C/ldo_loop_tt``
-(schematic), whose deck writes them as ``loop_<mode>_<code>.dat``.
+445 kHz with CAL with at least 96.6 degrees. The curves come from the ldo_loop bench of the same
+CI run at tt (schematic), whose deck writes them as ``loop_<mode>_<code>.dat``.
 
 Rail DAC transfer
 -----------------
@@ -274,9 +268,8 @@ doubles VSET onto VRAIL, which gives 0.30 to 0.93 V in 10 mV steps. The taps com
 of the rail DAC over every code, and the gain and offset from a straight line fitted to the LDO's
 static rail against VSET with the calibration bleed. At tt the fit is VRAIL = 1.9997 VSET +
 2.3 mV, and every code's step lies between 9.998 and 9.999 mV. The figures come from the model
-bench's block runs, ``signoff sim signoff/avertbitloss.toml model --corner tt --out
-build/C/model_tt`` (schematic), which write them to ``params.txt`` for the real-number model. The
-ldo_loop run above puts VRAIL in sleep at 303.5, 613.4 and 933.3 mV for codes 0, 31 and 63,
+bench's block runs at tt in the same CI run (schematic), which write them to ``params.txt`` for
+the real-number model. The ldo_loop run above puts VRAIL in sleep at 303.5, 613.4 and 933.3 mV for codes 0, 31 and 63,
 3.3 to 3.5 mV above the ideal rail.
 
 Canary set layout

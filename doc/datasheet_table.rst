@@ -1,6 +1,6 @@
-.. Made by scripts/datasheet_table.py from build/C/canary_tt, build/C/canary_ss_cold, build/C/canary_ff_hot, build/C/canary_sf_hot, build/C/canary_fs_hot, build/C/ldo_loop_tt, build/C/ldo_loop_corners, build/C/retention_tt, build/C/cell_margin, build/C/logic, build/C/flow, build/C/model_tt, build/C/canary_set_hot; do not edit.
+.. Made by scripts/datasheet_table.py from build/signoff/avertbitloss, build/signoff/canary_set; do not edit.
 
-Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot``, ``build/C/canary_sf_hot``, ``build/C/canary_fs_hot``, ``build/C/ldo_loop_tt``, ``build/C/ldo_loop_corners``, ``build/C/retention_tt``, ``build/C/cell_margin``, ``build/C/logic``, ``build/C/flow``, ``build/C/model_tt``, ``build/C/canary_set_hot``.
+Runs: ``build/signoff/avertbitloss``, ``build/signoff/canary_set``.
 
 .. list-table::
    :header-rows: 1
@@ -27,30 +27,30 @@ Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot
    * - bit\_errors
      - 0
      -
-     -
-     -
-     -
      - 0
-     -
-     - not run, in signoff/pending
+     - 0
+     - 15
+     - 15
+     - schematic
+     - missed on the schematic, in signoff/pending
    * - rail\_margin
      - 25 to 150
      - mV
-     -
-     -
-     -
-     - 0
-     -
-     - not run, in signoff/pending
+     - -29.98
+     - 6.67
+     - 109.2
+     - 15
+     - schematic
+     - missed on the schematic, in signoff/pending
    * - cal\_cycles
      - at most 80
      - cycles
-     -
-     -
-     -
-     - 0
-     -
-     - not run
+     - 74
+     - 74
+     - 74
+     - 15
+     - schematic
+     - met on the schematic
    * - canary\_step\_min
      - at least 2
      - mV
@@ -102,9 +102,9 @@ Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot
      - 0
      - 0
      - 0
-     - 1
+     - 5
      - schematic
-     - met on the schematic, in signoff/pending
+     - met on the schematic
    * - leak\_ratio
      - at most 0.1
      -
@@ -180,9 +180,9 @@ Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot
    * - cell\_write\_time
      - at most 10
      - ns
-     - 0.005863
-     - 0.3193
-     - 0.7359
+     - 0.244
+     - 0.394
+     - 0.688
      - 15
      - schematic
      - met on the schematic
@@ -207,10 +207,10 @@ Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot
    * - rail\_step\_min
      - at least 5
      - mV
+     - 9.997
      - 9.998
      - 9.998
-     - 9.998
-     - 1
+     - 5
      - schematic
      - met on the schematic
    * - rail\_step\_max
@@ -219,7 +219,7 @@ Runs: ``build/C/canary_tt``, ``build/C/canary_ss_cold``, ``build/C/canary_ff_hot
      - 9.999
      - 9.999
      - 9.999
-     - 1
+     - 5
      - schematic
      - met on the schematic
    * - canary\_decision
