@@ -43,19 +43,22 @@ not yet built, stand in `signoff/pending`.
 | canary decision (own row, ff_hot and fs_hot) | at most 6 us | 2.94 and 3.12 us one LSB below failure; 7.14 us two LSB below at tt | CI, signoff/canary_set.toml and the canary bench, extracted set |
 | ldo_pm_sleep | at least 45 deg | 67.9 (tt) to 69.2 deg (ss_cold) | CI, ldo_loop at every corner, schematic |
 | ldo_pm_cal | at least 45 deg | 95.5 (fs_hot) to 96.6 deg (sf_hot) | CI, ldo_loop at every corner, schematic |
-| cell write and read (own rows) | no error; 300 / 200 mV of margin | no error; at least 385 mV write, 315 mV read | cell_margin, three samples a corner, schematic |
+| cell write and read (own rows) | no error; 300 / 200 mV of margin; write within 10 ns | no error; at least 385 mV write, 315 mV read; writes in 0.24 to 0.69 ns | CI, cell_margin, three samples a corner, schematic |
 | canary set DRC and LVS | clean, match | clean, match; 13,166 um2 | CI, signoff/canary_set.toml, drawn set |
-| model_agreement | at most 2 LSB | 0 at every corner (stored codes 1, 1, 10, 1 and 6 at tt, ss_cold, ff_hot, sf_hot and fs_hot) | model bench at every corner, nominal die, trim code 9, extracted set (`doc/model.rst`) |
-| rail step (own rows) | 5 to 15 mV | 9.997 to 9.999 mV | model bench's block runs at every corner, schematic |
-| logic_bench | 0 failures | 0 of 93,247 checks in 10 cases | logic bench, controller RTL in the model, Icarus (`doc/controller.rst`) |
-| logic_reset | 0 unknowns | 0 | logic bench, Icarus |
-| flow_route | 0 violations | 0 | flow script, ORFS sky130hd (`doc/controller.rst`) |
-| flow_setup, flow_hold | at least 0 ns | setup 797.8 ns, hold 0.202 ns (worst of slow and fast, 5% derate) | flow script, routed controller with extracted parasitics |
+| model_agreement | at most 2 LSB | 0 at every corner (stored codes 1, 1, 10, 1 and 6 at tt, ss_cold, ff_hot, sf_hot and fs_hot) | CI, model bench at every corner, nominal die, trim code 9, extracted set (`doc/model.rst`) |
+| rail step (own rows) | 5 to 15 mV | 9.997 to 9.999 mV | CI, model bench's block runs at every corner, schematic |
+| logic_bench | 0 failures | 0 of 93,247 checks in 10 cases | CI, logic bench, controller RTL in the model, Icarus (`doc/controller.rst`) |
+| logic_reset | 0 unknowns | 0 | CI, logic bench, Icarus |
+| flow_route | 0 violations | 0 | CI, flow script, ORFS sky130hd, 339 cells (`doc/controller.rst`) |
+| flow_setup, flow_hold | at least 0 ns | setup 797.8 ns, hold 0.202 ns (worst of slow and fast, 5% derate) | CI, flow script, routed controller with extracted parasitics |
 
-The retention figures come from CI's `signoff run signoff/avertbitloss.toml` (three mismatch
-samples at each corner, and the nominal die at tt). The canary, ldo_loop and cell_margin figures
-come from the same run. The canary set's own configuration (`signoff/canary_set.toml`) passes DRC
-and LVS and holds its decision row at ff_hot and fs_hot.
+Every figure of the table comes from one whole `.ci/run` on a clean clone with an empty HOME,
+which passed in 2,204 s on 8 cores and 242 CPU minutes. Its `signoff run
+signoff/avertbitloss.toml` (three mismatch samples at each corner for the retention and cell
+rows, the nominal die at tt, and the nominal die at every corner for the other benches) ended
+SIGNOFF OPEN with 20 of 22 spec items and 4 of 4 planted faults passed, and every miss listed in
+`signoff/pending`. The canary set's own configuration (`signoff/canary_set.toml`) passed DRC and
+LVS and held its decision row at ff_hot and fs_hot, SIGNOFF PASS.
 
 In that run the 27 C trim (a DC test of the canary set at 70 mV above the die's worst cell, now
 released from its written state a decade at a time, `doc/failures.rst`) picked codes 4 to 9 on
@@ -67,8 +70,7 @@ stores code 1 (0.31 V). That holds the ss_cold and sf_hot dice, but leaves the t
 reach of code 15, and ff_hot sample 2 lost one bit at wake, when act_sw lifts VARRAY to VDD in
 under a nanosecond (`doc/failures.rst`).
 
-The model, logic, flow and rail step figures come from `signoff sim` runs of their benches, made
-while they were built. The thirty-sample run at tt (`make retention-30`, `doc/retention_30.rst`)
+The thirty-sample run at tt (`make retention-30`, `doc/retention_30.rst`)
 stored code 1 on 21 of 30 dice, met rail_margin on 7 and read every bit on 23.
 
 `doc/datasheet.rst` is the page to read first: ports, modes, operation, the standby current by
