@@ -322,3 +322,12 @@ three hours. This stands in ``signoff/pending`` as ``retention_time``.
 The ss_cold sample 2 run that ran past its limit in the run before spent its time in one 0 C
 coarse butterfly pass, where points were solved again from scratch by gmin stepping after 50
 Newton iterations (``failures.rst``). With 500 allowed, its 0 C butterflies took 197 s.
+
+The clean-clone CI run of the state that added the real-number model, the logic bench and the
+flow gave the same figures on every retention die (codes, held rails, margins and bit counts to
+the last digit) in half the time: 625 to 907 CPU s a run, the sequence transient 527 to 689 s of
+it, and 183.6 minutes of run time for the 16 runs. The nominal tt die took 631 s against 1,327 s.
+The bench did not change between the two runs apart from a ``wrdata`` of the sequence waveform,
+so the halving is the machine, not the bench, and the cost of a run must be read against the
+machine it ran on. The whole of CI took 242 CPU minutes and 2,204 s on 8 cores, within the plan's
+385 CPU minutes, and would still take over two hours on 2 cores.
