@@ -173,13 +173,24 @@ search) at trim code 9 over 0 to 70 C in 5 K steps at each process's supply, and
 1.98 V at each process's temperature, and writes ``doc/model_records.rst`` with both DACs' full
 transfers at each corner. A whole record is about 100 runs of 2 to 3 CPU minutes.
 
-The record in ``doc/model_records.rst`` is partial: the temperature sweep at tt and the supply
-sweeps named there were run, with the targets' own commands, and the rest were not. At tt the
-model stores code 1 up to 30 C and then climbs to code 7 at 60 to 70 C, because the replica load
-grows with temperature and the trials next to the failure start to flag within HOLD (the fitted
-slope falls from about 250 to 51 mV). The failure voltage at code 9 itself drifts only from 390
-to 377 mV. The transistor search at 50 and 70 C (above) stored codes 6 and 7, against the
-model's 5 and 7. Across the supply range at tt the model stores code 1 throughout.
+Every sweep of the record has now been run with the targets' own commands (the temperature sweeps
+at ss, ff, sf and fs after the clean-clone CI run, seven runs at a time). At tt the model stores
+code 1 up to 30 C and then climbs to code 7 at 60 to 70 C, because the replica load grows with
+temperature and the trials next to the failure start to flag within HOLD (the fitted slope falls
+from about 250 to 51 mV). The failure voltage at code 9 itself drifts only from 390 to 377 mV.
+The transistor search at 50 and 70 C (above) stored codes 6 and 7, against the model's 5 and 7.
+At ff the stored code climbs from 5 at 0 C to 10 from 25 C on, and at fs from 4 to 6 from 15 C
+on, so at both the search is flagged over the whole range. At ss and sf no trial is flagged
+anywhere between 0 and 70 C and the model stores code 1 throughout, which is the floor of R30.
+Across the supply range at tt the model stores code 1 throughout.
+
+Three sf points (0, 15 and 20 C at 1.62 V) gave no figure. Their canary deck was still running
+at the bench's 10-minute limit and signoff stopped them, the same stall that R37 records for the
+canary bench at sf, 0 C and 1.62 V. At ff and 50, 60 and 65 C, and at sf and 40 C, one rail step
+of the LDO's static run reads 9.3 to 10.7 mV where every other point reads 9.997 to 9.999 mV.
+Each LDO point is its own operating point, and these look like operating points that settled
+less tightly, but this was not checked. The rows on the rail's steps judge only the corner's own
+point.
 
 One supply point does not follow its neighbours. At fs_hot and 1.89 V every trim code's failure
 lies about 25 mV above its value at 1.80 and at 1.98 V (378 mV at code 9, against 353 and 362

@@ -36,6 +36,29 @@ vdd  stored code held rail (mV) code 9 failure (mV) slope (mV) rail step min (mV
 1.98 1           312.22         393                 233.6      9.998              9.999
 ==== =========== ============== =================== ========== ================== ==================
 
+ss_cold, temperature
+~~~~~~~~~~~~~~~~~~~~
+
+==== =========== ============== =================== ========== ================== ==================
+temp stored code held rail (mV) code 9 failure (mV) slope (mV) rail step min (mV) rail step max (mV)
+==== =========== ============== =================== ========== ================== ==================
+0    1           312.13         371                 157.8      9.998              9.999
+5    1           312.17         370                 177.1      9.998              9.999
+10   1           312.21         369                 181.2      9.998              9.999
+15   1           312.24         369                 208.1      9.998              9.999
+20   1           312.28         368                 208.1      9.998              9.999
+25   1           312.31         367                 140.6      9.998              9.999
+30   1           312.34         367                 140.6      9.998              9.999
+35   1           312.37         366                 154.2      9.998              9.999
+40   1           312.39         366                 189.8      9.998              9.999
+45   1           312.42         365                 233.6      9.998              9.999
+50   1           312.44         364                 256.2      9.998              9.999
+55   1           312.46         364                 330.2      9.998              9.999
+60   1           312.48         363                 330.2      9.998              9.999
+65   1           312.5          362                 301.1      9.998              9.999
+70   1           312.51         362                 189.8      9.997              9.999
+==== =========== ============== =================== ========== ================== ==================
+
 ss_cold, supply
 ~~~~~~~~~~~~~~~
 
@@ -51,6 +74,29 @@ vdd  stored code held rail (mV) code 9 failure (mV) slope (mV) rail step min (mV
 
 At vdd = 1.71 the bench failed: no failure voltage found at trim codes [0].
 
+ff_hot, temperature
+~~~~~~~~~~~~~~~~~~~
+
+==== =========== ============== =================== ========== ================== ==================
+temp stored code held rail (mV) code 9 failure (mV) slope (mV) rail step min (mV) rail step max (mV)
+==== =========== ============== =================== ========== ================== ==================
+0    5           352.05         415                 88.59      9.998              9.999
+5    6           362.08         414                 84.59      9.998              9.999
+10   8           382.12         413                 64.12      9.998              9.999
+15   9           392.15         412                 57.13      9.998              9.999
+20   9           392.19         410                 46.42      9.998              9.999
+25   10          402.22         409                 47.5       9.998              9.999
+30   10          402.26         408                 46.42      9.998              9.999
+35   10          402.29         407                 47.5       9.998              9.999
+40   10          402.32         406                 48.61      9.998              9.999
+45   10          402.34         405                 46.42      9.998              9.999
+50   10          402.37         404                 45.36      9.279              10.718
+55   10          402.39         403                 37.71      9.998              9.999
+60   10          402.41         403                 43.31      9.971              10.027
+65   10          402.42         402                 41.36      9.562              10.436
+70   10          402.43         401                 32.08      9.998              9.999
+==== =========== ============== =================== ========== ================== ==================
+
 ff_hot, supply
 ~~~~~~~~~~~~~~
 
@@ -63,6 +109,31 @@ vdd  stored code held rail (mV) code 9 failure (mV) slope (mV) rail step min (mV
 1.89 10          402.45         395                 36.01      9.998              9.999
 1.98 10          402.43         401                 32.08      9.998              9.999
 ==== =========== ============== =================== ========== ================== ==================
+
+sf_hot, temperature
+~~~~~~~~~~~~~~~~~~~
+
+==== =========== ============== =================== ========== ================== ==================
+temp stored code held rail (mV) code 9 failure (mV) slope (mV) rail step min (mV) rail step max (mV)
+==== =========== ============== =================== ========== ================== ==================
+0    failed
+5    1           312.13         407                 114.2      9.998              9.998
+10   1           312.16         405                 109        9.998              9.998
+15   failed
+20   failed
+25   1           312.27         402                 111.6      9.998              9.998
+30   1           312.3          401                 111.6      9.998              9.998
+35   1           312.33         401                 150.6      9.998              9.998
+40   1           312.36         400                 169.1      9.852              10.145
+45   1           312.38         399                 213        9.998              9.998
+50   1           312.41         399                 228.2      9.998              9.999
+55   1           312.43         398                 287.5      9.998              9.998
+60   1           312.45         397                 322.7      9.998              9.999
+65   1           312.47         397                 406.5      9.998              9.999
+70   1           312.49         396                 456.2      9.998              9.999
+==== =========== ============== =================== ========== ================== ==================
+
+At temp = 0 the bench failed: stopped at the bench's 10-minute limit with nothing printed. At temp = 15 the bench failed: stopped at the bench's 10-minute limit with nothing printed. At temp = 20 the bench failed: stopped at the bench's 10-minute limit with nothing printed.
 
 sf_hot, supply
 ~~~~~~~~~~~~~~
@@ -77,6 +148,29 @@ vdd  stored code held rail (mV) code 9 failure (mV) slope (mV) rail step min (mV
 1.98 3           332.32         412                 445.8      9.998              9.999
 ==== =========== ============== =================== ========== ================== ==================
 
+fs_hot, temperature
+~~~~~~~~~~~~~~~~~~~
+
+==== =========== ============== =================== ========== ================== ==================
+temp stored code held rail (mV) code 9 failure (mV) slope (mV) rail step min (mV) rail step max (mV)
+==== =========== ============== =================== ========== ================== ==================
+0    4           342.14         371                 73.65      9.998              9.999
+5    4           342.18         370                 67.15      9.998              9.999
+10   5           352.21         369                 53.31      9.998              9.999
+15   6           362.25         369                 57.13      9.998              9.999
+20   6           362.28         368                 52.09      9.998              9.999
+25   6           362.31         367                 45.36      9.998              9.999
+30   6           362.34         366                 48.61      9.998              9.999
+35   6           362.37         366                 57.13      9.998              9.999
+40   6           362.4          365                 49.74      9.998              9.998
+45   6           362.42         364                 18.44      9.998              9.998
+50   6           362.45         364                 15.69      9.998              9.999
+55   6           362.47         363                 7.669      9.998              9.999
+60   6           362.48         362                 4.615      9.998              9.999
+65   6           362.5          362                 4.51       9.998              9.999
+70   6           362.51         362                 4.018      9.997              9.999
+==== =========== ============== =================== ========== ================== ==================
+
 fs_hot, supply
 ~~~~~~~~~~~~~~
 
@@ -89,8 +183,6 @@ vdd  stored code held rail (mV) code 9 failure (mV) slope (mV) rail step min (mV
 1.89 7           372.52         378                 189.8      9.997              9.999
 1.98 6           362.51         362                 4.018      9.997              9.999
 ==== =========== ============== =================== ========== ================== ==================
-
-Not run: ss_cold temperature, ff_hot temperature, sf_hot temperature, fs_hot temperature.
 
 Rail DAC and static rail (mV) at each corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

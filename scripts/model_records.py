@@ -20,10 +20,14 @@ def failed_point(folder, key):
         value = float(folder.name.rsplit("_", 1)[1])
     except (IndexError, ValueError):
         raise ModelError(f"{folder} names no {key}")
-    lines = [line for line in (folder / "command.log").read_text().splitlines() if line.startswith("model: ")]
-    if not lines:
-        raise ModelError(f"{folder} has no parameter file and no error line")
-    return {key: value, "failed": lines[-1][len("model: "):]}
+    text = (folder / "command.log").read_text()
+    lines = [line for line in text.splitlines() if line.startswith("model: ")]
+    if lines:
+        return {key: value, "failed": lines[-1][len("model: "):]}
+    # signoff stops a run at the bench's time limit, which leaves its log empty
+    if not text.strip():
+        return {key: value, "failed": "stopped at the bench's 10-minute limit with nothing printed"}
+    raise ModelError(f"{folder} has no parameter file and no error line")
 
 
 def point(folder):
