@@ -13,6 +13,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from avertbitloss import model_params  # noqa: E402
+from avertbitloss.bench import SPICEINIT, BenchError, env  # noqa: E402
 from avertbitloss.model_params import ModelError, numbers  # noqa: E402
 
 TRIM = 9
@@ -62,20 +63,6 @@ LOW_NODES = ["qb0", "qb1", "qb2", "q3", "q4", "q5"]
 # measures that a search expects to miss; their vectors keep the flag value set before them
 EXPECTED_MISSES = ("ta", "tb", "tf", "vh", "vl", "vflag", "level", "vf")
 
-SPICEINIT = ("set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-             # ngspice drops trtol to 1 when XSPICE devices are present; 7 is its usual value
-             "set xtrtol=7\n")
-
-
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def bits(code, width):

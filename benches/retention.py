@@ -13,6 +13,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 
 from avertbitloss import butterfly  # noqa: E402
+from avertbitloss.bench import SPICEINIT, BenchError, env  # noqa: E402
 from avertbitloss.trim import search_trim, target_rail  # noqa: E402
 
 ROWS = 16
@@ -91,17 +92,6 @@ QB_NODES = [f"v(xarr.xr{r}c{c}.qb)" for r, c in CELLS]
 MODE_OPEN = 0
 MODE_BUTTERFLY = 1
 MODE_PATTERN = 2
-
-
-class BenchError(Exception):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
 
 
 def checkerboard(row, column, inverse=False):
@@ -334,12 +324,7 @@ class Spice:
     ALLOWED_FAILURES = ()
 
     def __init__(self, deck, log):
-        # same front-end settings as signoff's own decks
-        (deck.parent / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
-            # ngspice drops trtol to 1 when XSPICE devices are present, which made the
-            # sequence several times slower; 7 is its usual value
-            "set xtrtol=7\n")
+        (deck.parent / ".spiceinit").write_text(SPICEINIT)
         self.log = open(log, "w")
         self.process = subprocess.Popen(
             ["stdbuf", "-oL", "ngspice", "-p", str(deck)], cwd=deck.parent, text=True, bufsize=1,
