@@ -195,7 +195,7 @@ findings R15 to R22.
        the sequence cannot fall far below 8,000 time points, so the budget needs a clock that
        stops while the controller waits and a canary that decides in fewer HOLD cycles, both
        changes to the plan (``retention_profile.rst``). The clean-clone CI run that added the
-       model, the logic bench and the flow took 242 CPU minutes and 2,204 s on 8 cores, with the
+       model, the logic bench and the flow took 235 CPU minutes and 2,189 s on 8 cores, with the
        same retention figures in half the CPU time of the run before, so the cost moves with the
        machine. Two cores still cannot carry CI. Not met.
      - ``.ci/run`` prints each bench's minutes and its own wall time. ``retention_time`` in

@@ -329,5 +329,7 @@ the last digit) in half the time: 625 to 907 CPU s a run, the sequence transient
 it, and 183.6 minutes of run time for the 16 runs. The nominal tt die took 631 s against 1,327 s.
 The bench did not change between the two runs apart from a ``wrdata`` of the sequence waveform,
 so the halving is the machine, not the bench, and the cost of a run must be read against the
-machine it ran on. The whole of CI took 242 CPU minutes and 2,204 s on 8 cores, within the plan's
-385 CPU minutes, and would still take over two hours on 2 cores.
+machine it ran on. A second clean-clone run, after the benches' shared settings moved into one
+module, gave the same figures in 620 to 841 CPU s a run. The whole of CI took 242 and 235 CPU
+minutes, and 2,204 and 2,189 s on 8 cores, within the plan's 385 CPU minutes, and would still
+take about two hours on 2 cores.

@@ -53,7 +53,7 @@ not yet built, stand in `signoff/pending`.
 | flow_setup, flow_hold | at least 0 ns | setup 797.8 ns, hold 0.202 ns (worst of slow and fast, 5% derate) | CI, flow script, routed controller with extracted parasitics |
 
 Every figure of the table comes from one whole `.ci/run` on a clean clone with an empty HOME,
-which passed in 2,204 s on 8 cores and 242 CPU minutes. Its `signoff run
+which passed in 2,189 s on 8 cores and 235 CPU minutes. Its `signoff run
 signoff/avertbitloss.toml` (three mismatch samples at each corner for the retention and cell
 rows, the nominal die at tt, and the nominal die at every corner for the other benches) ended
 SIGNOFF OPEN with 20 of 22 spec items and 4 of 4 planted faults passed, and every miss listed in
