@@ -3,9 +3,12 @@
 
 import argparse
 import math
-import re
 import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from avertbitloss.model_params import read_figures  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_hot"]
 TRIM_CODES = 16
@@ -14,7 +17,6 @@ LOOP_MODES = ["sleep", "cal"]
 LOOP_CODES = [0, 31, 63]
 SEQUENCE_COLUMNS = ["v(varray)", "v(xip.vrail)", "v(ready)", "v(array_ok)", "v(error)"] + \
     [f"v(code{k})" for k in range(6)]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 SIZE = (6.0, 3.6)
 DPI = 110
 
@@ -31,12 +33,7 @@ def printed(path):
         text = Path(path).read_text()
     except OSError as error:
         raise PlotError(f"{path}: {error}")
-    figures = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match.group(1)] = match.group(2)
-    return figures
+    return read_figures(text)
 
 
 def figure(figures, name, path):
