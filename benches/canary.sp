@@ -5,6 +5,7 @@ canary set: failure voltage over the trim codes, decision time and reset recover
 .include spice/canary_one.spice
 .include spice/canary_zero.spice
 .include spice/comparator.spice
+.include spice/sample_timer.spice
 .include spice/canary_set.spice
 .option gmin=1e-18 abstol=1e-17
 

@@ -7,6 +7,7 @@ Standby current of each block in sleep
 .include spice/canary_one.spice
 .include spice/canary_zero.spice
 .include spice/comparator.spice
+.include spice/sample_timer.spice
 .include spice/canary_set.spice
 .include spice/act_sw.spice
 .include spice/hold_sw.spice

@@ -27,9 +27,15 @@ TRACK = 0.28                # met2 track over a via or via2
 TRACK_PITCH = 0.46
 LINK = 0.34                 # met3 link between channels, holds a via2
 DEVICE_GAP = 0.45
+STORAGE_BASE = 0.55         # first storage track over the canary row
+STORAGE_PITCH = 1.38        # two free tracks between storage tracks
 RES_WIDTH = 0.35            # res_high_po_0p35
 RES_HEAD = 2.08             # contact head of a poly resistor
 RES_PITCH = 1.6
+
+
+def on_grid(value):
+    return round(value / 0.005) * 0.005
 
 
 def nm(value):
@@ -160,12 +166,16 @@ class Row:
         self.wells[-1][1] = x1 + WELL
         self.x = x1 + WELL + DEVICE_GAP
 
-    def finish(self, right, ground):
-        """Wells, and a substrate tap strip above the row, tied to ground beyond both ends."""
+    def finish(self, right, ground, above=0.0):
+        """Wells, and a substrate tap strip above the row, tied to ground beyond both ends.
+
+        The strip stands `above` higher, clear of any tracks drawn over the row.
+        """
         c = self.canvas
         top = self.top + 0.5
         for x0, x1, _ in self.wells:
             c.rect("nwell", x0, self.y - 1.0, x1, top)
+        top += above
         y0, y1 = top + 0.13 + IMPLANT, top + 0.13 + IMPLANT + 0.42
         c.rect("tap", 0.0, y0, right, y1)
         c.rect("psdm", -IMPLANT, y0 - IMPLANT, right + IMPLANT, y1 + IMPLANT)
@@ -295,7 +305,7 @@ def canary(row, index, zero=False, dummy=False):
             return ({"Q": "QB", "QB": "Q"}[net] if zero else net) + str(index)
         if net in ("VVDD", "BLH", "NLD"):
             return f"{name}/{net}"
-        if net in ("TAIL", "O1", "O2"):
+        if net in INNER:
             return f"XK{index}/{net}"
         return net
     p, ln = 0.42, 0.15
@@ -311,6 +321,9 @@ def canary(row, index, zero=False, dummy=False):
     # comparator inputs, the high node on the first, own well at the tail
     row.stack("p", p, [(n("Q"), 0.3), (n("QB"), 0.3)], [n("O1"), n("TAIL"), n("O2")], well=n("TAIL"))
     row.well_tap(n("TAIL"))
+    # fall stage inputs, the high node against the held level
+    row.stack("p", p, [(n("Q"), 0.3), (n("H"), 0.3)], [n("O1S"), n("TS"), n("O2S")], well=n("TS"))
+    row.well_tap(n("TS"))
     row.stack("n", p, [(n("HOLD"), ln)], [n("NLD"), n("VSS")])
 
 
@@ -319,27 +332,34 @@ def replica(row):
     row.stack("p", 0.42, [("XBIAS/RB", 0.15)] * 4, ["VDD", "VLOAD", "VDD", "VLOAD", "VDD"], well="VDD")
     row.well_tap("VDD")
     row.stack("n", 0.42, [("VLOAD", 1.0)] * 4, ["VLOAD", "VSS", "VLOAD", "VSS", "VLOAD"])
-    row.stack("n", 0.42, [("CALENB", 0.15)], ["VLOAD", "VSS"])
 
 
 def bias(row):
-    """Replica branch of canary_bias: bias copy and its enable."""
-    row.stack("n", 1.0, [("VBN", 4.0)], ["XBIAS/RB", "XBIAS/NB"])
-    row.stack("n", 0.42, [("CALEN", 0.15)], ["XBIAS/NB", "VSS"])
+    """Replica branch of canary_bias: bias copy."""
+    row.stack("n", 1.0, [("VBN", 4.0)], ["XBIAS/RB", "VSS"])
 
 
 def comparator(row, index):
-    """The comparator but its input pair."""
+    """The comparator but its two input pairs."""
     def n(net):
-        return f"XK{index}/{net}" if net in ("PB", "NB", "TAIL", "O1", "O2", "O3", "O4") else net
+        return f"XK{index}/{net}" if net in INNER + LOCAL else net
     fail = f"FAIL{index}"
-    # mirrors and switches on VDD
+    # mirrors, switches and the hold capacitor on VDD
     row.stack("p", 1.0, [(n("PB"), 1.0)] * 2, [n("TAIL"), "VDD", n("PB")], well="VDD")
-    row.stack("p", 1.0, [(n("PB"), 1.0)], ["VDD", n("O3")], well="VDD")
-    row.stack("p", 0.42, [(n("O3"), 0.15), ("CALEN", 0.15)], [n("O4"), "VDD", n("PB")], well="VDD")
-    row.stack("p", 0.42, [("CALEN", 0.15)], ["VDD", n("O3")], well="VDD")
-    row.stack("p", 0.84, [(n("O4"), 0.15)], ["VDD", fail], well="VDD")
+    row.stack("p", 1.0, [(n("PB"), 1.0)] * 2, [n("TS"), "VDD", n("TR")], well="VDD")
     row.well_tap("VDD")
+    row.stack("p", 1.0, [(n("PB"), 1.0)] * 2, [n("O3"), "VDD", n("O3S")], well="VDD")
+    row.stack("p", 0.42, [(n("O3"), 0.15), ("CALEN", 0.15)], [n("O4"), "VDD", n("PB")], well="VDD")
+    row.stack("p", 0.42, [("CALEN", 0.15)] * 2, [n("O3"), "VDD", n("O3S")], well="VDD")
+    row.stack("p", 0.42, [(n("O3S"), 0.15)], ["VDD", n("O4S")], well="VDD")
+    row.well_tap("VDD")
+    row.stack("p", 0.84, [(n("O4"), 0.15), (n("O4S"), 0.15)], ["VDD", fail, "VDD"], well="VDD")
+    row.stack("p", 2.0, [(n("H"), 4.0)] * 2, ["VDD", "VDD", "VDD"], well="VDD")
+    row.stack("p", 2.0, [(n("O2S"), 2.0)], ["VDD", "VDD"], well="VDD")
+    row.well_tap("VDD")
+    # fall stage, second half's input pair
+    row.stack("p", 0.42, [(n("O2S"), 0.3), (n("H"), 0.3)], [n("O1R"), n("TR"), n("O2R")], well=n("TR"))
+    row.well_tap(n("TR"))
     # bias copy
     row.stack("n", 1.0, [("VBN", 4.0)], [n("PB"), n("NB")])
     row.stack("n", 0.42, [("CALEN", 0.15)], [n("NB"), "VSS"])
@@ -348,11 +368,38 @@ def comparator(row, index):
     row.stack("n", 0.42, [(n("O1"), 2.0)] * 6, outputs)
     row.stack("n", 0.42, [(n("O1"), 2.0)], [n("O1"), "VSS"])
     row.stack("n", 0.42, [(n("O1"), 2.0)] * 6, outputs)
-    # second stage and output
-    row.stack("n", 0.42, [("CALENB", 0.15)], [n("O2"), "VSS"])
-    row.stack("n", 1.26, [(n("O2"), 2.0)], [n("O3"), "VSS"])
-    row.stack("n", 0.42, [(n("O3"), 0.15), (n("O4"), 0.15)], [n("O4"), "VSS", fail])
+    # fall stage mirrors and switch
+    row.stack("n", 0.42, [(n("O1S"), 2.0)] * 2, [n("O1S"), "VSS", n("O2S")])
+    row.stack("n", 0.42, [("S", 0.15), ("S", 0.4)], [n("O2S"), n("H"), n("H")])
+    row.stack("n", 0.42, [(n("O1R"), 2.0)] * 3, [n("O2R"), "VSS", n("O1R"), "VSS"])
+    # second stages and output
+    row.stack("n", 0.42, [("CALENB", 0.15)] * 2, [n("O2"), "VSS", n("O2R")])
+    row.stack("n", 1.26, [(n("O2"), 2.0), (n("O2R"), 2.0)], [n("O3"), "VSS", n("O3S")])
+    row.stack("n", 0.42, [(n("O3"), 0.15), (n("O3S"), 0.15)], [n("O4"), "VSS", n("O4S")])
+    row.stack("n", 0.42, [(n("O4"), 0.15), (n("O4S"), 0.15)], [fail, n("NX"), "VSS"])
 
+
+def timer(row):
+    """sample_timer: ramp from a bias copy, and its output inverters."""
+    def n(net):
+        return f"XTIM/{net}"
+    row.stack("p", 1.0, [(n("PT"), 1.0)], ["VDD", n("PT")], well="VDD")
+    row.well_tap("VDD")
+    row.stack("p", 0.42, [(n("PT"), 8.0), ("HOLDB", 0.15)], ["VDD", n("PC"), n("D")], well="VDD")
+    row.well_tap("VDD")
+    row.stack("p", 0.42, [(n("D"), 0.15), (n("N1"), 0.15)], [n("N1"), "VDD", n("N2")], well="VDD")
+    row.stack("p", 0.84, [(n("N2"), 0.15)], ["VDD", "S"], well="VDD")
+    row.well_tap("VDD")
+    row.stack("n", 1.0, [("VBN", 4.0)], [n("PT"), n("NT")])
+    row.stack("n", 0.42, [("CALEN", 0.15), ("HOLDB", 0.15)], [n("NT"), "VSS", n("D")])
+    row.stack("n", 2.0, [(n("D"), 2.0)], ["VSS", "VSS"])
+    row.stack("n", 0.42, [(n("D"), 0.15), (n("N1"), 0.15)], [n("N1"), "VSS", n("N2")])
+    row.stack("n", 0.42, [(n("N2"), 0.15)], ["VSS", "S"])
+
+
+# comparator nets that run between the canary row and the comparator row, and those of one row
+INNER = ("TAIL", "O1", "O2", "TS", "O1S", "O2S", "H")
+LOCAL = ("PB", "NB", "O3", "O4", "TR", "O1R", "O2R", "O3S", "O4S", "NX")
 
 PORTS = ["VRAIL", "VCTRL", "VDD", "VSS", "VBN", "RST", "RSTB", "HOLD", "HOLDB", "CALEN", "CALENB",
          "FAIL0", "FAIL1", "FAIL2", "FAIL3", "FAIL4", "FAIL5"]
@@ -372,6 +419,7 @@ def build(path):
     # comparators set the slice pitch
     lower = Row(Canvas(layout, layout.create_cell("comparators")), 0.0)
     bias(lower)
+    timer(lower)
     starts = []
     for index in range(6):
         starts.append(lower.x)
@@ -381,15 +429,25 @@ def build(path):
     # canaries above their comparators, a dummy at each end, replica load beside them
     upper = Row(Canvas(layout, layout.create_cell("canaries")), 0.0)
     replica(upper)
-    upper.at(starts[0] - pitch / 3)
+    upper.at(on_grid(starts[0] - pitch / 3))
     canary(upper, -1, dummy=True)
     for index in range(6):
         upper.at(starts[index])
         canary(upper, index, zero=index >= 3)
-    upper.at(starts[-1] + pitch / 3 + 0.5)
+    upper.at(on_grid(starts[-1] + pitch / 3 + 0.5))
     canary(upper, -1, dummy=True)
     right = max(lower.x, upper.x)
-    upper_top = upper.finish(right, "VSS")
+
+    # storage nodes on short tracks above their own row, away from every other net's stubs
+    storage = [f"{q}{k}" for k in range(6) for q in ("Q", "QB")] + [f"XC{k}/VVDD" for k in range(6)]
+    local = [pin for pin in upper.pins if pin[1] in storage]
+    upper.pins = [pin for pin in upper.pins if pin[1] not in storage]
+    above = Channel(canvas, upper.top, local)
+    for net in storage:
+        xs = [x for x, name, _ in local if name == net]
+        level = 0 if net.startswith("Q") and not net.startswith("QB") else (1 if "VVDD" in net else 2)
+        above.tracks[net] = (upper.top + STORAGE_BASE + level * STORAGE_PITCH, min(xs) - 0.3, max(xs) + 0.3)
+    upper_top = upper.finish(right, "VSS", STORAGE_BASE + 2 * STORAGE_PITCH)
     lower_top = lower.finish(right, "VSS")
 
     # rows and channels from the top down
@@ -400,30 +458,29 @@ def build(path):
     links = {net: -2.0 - k * 0.8 for k, net in enumerate(["VSS", "VDD", "CALENB", "XBIAS/RB"])}
     for index in range(6):
         base = max(x for x, name, _ in pins_upper if name.startswith(f"XK{index}/"))
-        for k, net in enumerate(("TAIL", "O1", "O2")):
+        for k, net in enumerate(INNER):
             links[f"XK{index}/{net}"] = base + 0.8 + 0.8 * k
-    storage = [f"{q}{k}" for k in range(6) for q in ("Q", "QB")] + [f"XC{k}/VVDD" for k in range(6)]
-    bottom = first.assign([(net, x) for net, x in links.items()], storage)
+    # the load gate and the held levels keep free tracks beside them, away from RST and the flags
+    held = [f"XK{k}/{net}" for k in range(6) for net in ("H", "O2S", "TS")] + ["S"]
+    bottom = first.assign([(net, x) for net, x in links.items()], ["VLOAD"] + held)
     lower_y = bottom - 0.6 - lower_top
     pins_lower = []
     place(top, lower, lower_y, pins_lower)
     second = Channel(canvas, lower_y - 1.3, pins_lower)
-    bottom = second.assign([(net, x) for net, x in links.items()])
+    bottom = second.assign([(net, x) for net, x in links.items()], held)
     count = 6
     res_pins, _ = resistors(canvas, 2.0, bottom - 1.2 - 0.95 - (count - 1) * RES_PITCH, 100.0, count,
                             ["VDD", "XBIAS/RB"])
     second.pins += res_pins
     second.tracks.clear()
-    second.assign([(net, x) for net, x in links.items()])
-    first.draw(PORTS, storage)
+    second.assign([(net, x) for net, x in links.items()], held)
+    first.draw(PORTS)
+    above.draw((), storage)
     second.draw(PORTS)
     if "--tracks" in sys.argv:
         for name, channel in (("first", first), ("second", second)):
             for net, (ty, left, right) in sorted(channel.tracks.items(), key=lambda t: -t[1][0]):
                 print(name, net, round(ty, 3), round(left, 3), round(right, 3))
-    # HOLDB reaches no device of the set; its port is a labelled stub
-    canvas.rect("met2", right + 2.0, first.top - 0.4 - TRACK / 2, right + 3.5, first.top - 0.4 + TRACK / 2)
-    canvas.label(right + 2.75, first.top - 0.4, "HOLDB")
     for net, x in links.items():
         if net in first.tracks and net in second.tracks:
             link(canvas, x, first.tracks[net][0], second.tracks[net][0])

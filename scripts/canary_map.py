@@ -29,7 +29,8 @@ CORNERS = {
 LOADS = [0.3e-9, 1e-9, 3e-9, 10e-9]
 VCTRLS = [round(0.04 * i, 3) for i in range(16)]
 SEEDS = [1, 2, 3, 4]
-SET_BLOCKS = ["bias", "vctrl_dac", "canary_bias", "canary_one", "canary_zero", "comparator", "canary_set"]
+SET_BLOCKS = ["bias", "vctrl_dac", "canary_bias", "canary_one", "canary_zero", "comparator", "sample_timer",
+              "canary_set"]
 
 
 def kit(corner, mismatch=0, seed=None):

@@ -1,11 +1,10 @@
 * canary_bias: stress load gate, mirrored from replica pull-ups at a fixed Vsg
-.subckt canary_bias VBN VLOAD CALEN CALENB VDD VSS
+.subckt canary_bias VBN VLOAD VDD VSS
 
 * fixed Vsg: a copy of the bias current through 600 kOhm below VDD
-XMB RB VBN NB VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* copy of the bias diode, 0.2 uA
-XME NB CALEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min size enable, RB returns to VDD and the replicas go off while disabled
+XMB RB VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* copy of the bias diode, 0.2 uA, on in sleep too, so that VLOAD is settled when a
+* search starts: its 0.64 nA would take some 50 us to charge the load gates from 0 V
 XR0 VDD R1 VSS sky130_fd_pr__res_high_po_0p35 l=100
 * 6 x 100 kOhm gives Vsg = 0.12 V, low enough that code 0 stays under 0.31 V with mismatch at ff
 XR1 R1 R2 VSS sky130_fd_pr__res_high_po_0p35 l=100
@@ -27,7 +26,5 @@ XMD0 VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1
 XMD1 VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2 VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD3 VLOAD VLOAD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMOFF VLOAD CALENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min size, loads off while disabled
 
 .ends canary_bias
