@@ -8,10 +8,10 @@ canary set: failure voltage over the trim codes, decision time and reset recover
 .include spice/canary_set.spice
 .include spice/rail_dac.spice
 .include spice/ldo.spice
-* A shunt of 1 fS on every node lets Newton converge in the static sweeps. Without it every sweep
-* point fell back to gmin stepping, which lost the written canaries at some points of the range.
-* It carries 0.3 fA at 0.3 V, against a load of 1 pA at ss_cold.
-.option gmin=1e-18 abstol=1e-17 rshunt=1e15
+* A shunt of 10 fS on every node lets Newton converge in the static sweeps. Without it every sweep
+* point fell back to gmin stepping, which lost the written canaries at some points of the range,
+* and 1 fS was not enough at tt, 0 C, 1.62 V. It carries 3 fA at 0.3 V, 0.3 % of the load at ss_cold.
+.option gmin=1e-18 abstol=1e-17 rshunt=1e14
 
 .param b0=0 b1=0 b2=0 b3=1
 * rail codes of the search trials: the previous trial, the decision trial and the one after it
