@@ -92,6 +92,14 @@ def shown(value, digits):
     return f"{value:.{digits}f}" if isinstance(value, float) else value
 
 
+def decision(point, name):
+    """A decision time, or no flag where the bench found code 8's failure but no flag within HOLD."""
+    value = figure(point, name)
+    if value == "missing" and isinstance(figure(point, "vfail_mv_code8"), float):
+        return "no flag"
+    return shown(value, 2)
+
+
 def simple_table(header, rows):
     widths = [max(len(line[i]) for line in header + rows) for i in range(len(header[0]))]
     rule = "  ".join("=" * width for width in widths)
@@ -111,7 +119,7 @@ def summary_table(points, flag_by):
         rows.append([point["process"], f"{point['temp']:g}", f"{point['vdd']:g}",
                      shown(figure(point, "vfail_mv_code0"), 0), shown(figure(point, "vfail_mv_code8"), 0),
                      shown(figure(point, "vfail_mv_code15"), 0), steps,
-                     shown(figure(point, "decision_us"), 2), shown(figure(point, "decision_2lsb_us"), 2),
+                     decision(point, "decision_us"), decision(point, "decision_2lsb_us"),
                      {True: "late", False: "no", None: "unknown"}[verdict]])
     return simple_table(header, rows)
 
@@ -124,8 +132,8 @@ def code_table(points):
 
 
 def report(points, flag_by):
-    lines = ["Static failure (code 8's for the decision) and decision time at code 8, one and two LSB below",
-             f"failure. A point is late when no flag comes within {flag_by:g} us of HOLD two LSB below failure.", ""]
+    lines = ["Static failure and decision time at code 8, one and two LSB below its failure. A point is late",
+             f"when no flag comes within {flag_by:g} us of HOLD two LSB below failure.", ""]
     lines += summary_table(points, flag_by)
     lines += ["Static failure voltage (mV) of every trim code", ""]
     lines += code_table(points)

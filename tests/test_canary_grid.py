@@ -37,7 +37,7 @@ def test_missing_figure_is_named(tmp_path):
     point_folder(tmp_path, "sf_hot", "0.0", "1.62", log)
     text = report(collect(tmp_path, ["sf_hot"], [0.0], [1.62]), 8.0)
     summary, codes = [re.split(r"\s{2,}", line) for line in text.splitlines() if line.startswith("sf  ")]
-    assert summary[8] == "missing"
+    assert summary[8] == "no flag"
     assert codes[3 + 3] == "missing"
     assert "Late: sf 0 C 1.62 V." in text
 
@@ -69,3 +69,12 @@ def test_folder_order_of_the_sweeps_does_not_matter(tmp_path):
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(full_log())
     assert collect(tmp_path, ["fs_hot"], [0.0], [1.98])[0]["status"] == "finished"
+
+
+def test_decision_without_failure_is_missing(tmp_path):
+    log = full_log(two_lsb="missing").replace("vfail_mv_code8 = 363.0", "vfail_mv_code8 = missing")
+    point_folder(tmp_path, "tt", "70.0", "1.62", log)
+    point = collect(tmp_path, ["tt"], [70.0], [1.62])[0]
+    assert late(point, 8.0) is None
+    summary = [re.split(r"\s{2,}", line) for line in report([point], 8.0).splitlines() if line.startswith("tt  ")][0]
+    assert summary[4] == "missing" and summary[8] == "missing"
