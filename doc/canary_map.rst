@@ -4,8 +4,10 @@ Canary map
 The canary set in the repository is the third attempt. It keeps the replica pull-up load of the
 second attempt, widens the trim to reach both ends of the window, and flags a sagging canary
 earlier. It is described first, followed by the records of the first cut and the second attempt.
-Every figure on this page is a schematic figure. The set has since been drawn, and its extracted
-storage nodes carry about 6 fF of wiring, which slows the decisions (``canary_layout.rst``).
+Every figure on this page is a schematic figure, except in the three sections on the drawn set
+(the static sweeps, the decision budget and the grid of the range), which hold extracted-layout
+figures. The set has since been drawn, and its extracted storage nodes carry about 6 fF of wiring,
+which slows the decisions (``canary_layout.rst``).
 
 Design
 ------
@@ -160,6 +162,230 @@ settle these cases, at some minutes a die.
 
 The plot shows the failure voltage of the set against trim code at every corner, from the bench
 runs above (``python3 scripts/canary_map.py --plot build/c3/f_*/spec/canary/*/run.log``).
+
+Static sweeps that lost the written state
+-----------------------------------------
+
+On the grid of the range (R37 of the design review) the canary bench found no failure at tt,
+70 C, 1.62 V, and at sf, 0 C, 1.62 V it ran for over 20 minutes. A sweep of code 0 from 0.95 V
+with the storage nodes saved, on the extracted set (``build/grid/diag``), shows that the bench
+lost the written state and the circuit did not. Newton's steps converged at no point of the sweep,
+so every point went through gmin stepping, which starts from a large conductance on every node and
+leaves a canary wherever the solution lands. At tt, 70 C, 1.62 V the first point landed on the
+metastable point of the canaries (both nodes of canaries 0 and 3 at 503 mV on a 0.95 V rail, and
+their comparators flagged), and later points jumped between that point and the written state. At
+sf, 0 C, 1.62 V all 171 points sat on the metastable point (381 mV on both nodes at 0.95 V), each
+through gmin stepping. The RESET operating point before the sweeps holds the written state at
+both points.
+
+The bench now puts a shunt of 10 fS on every node (``rshunt=1e14`` on its ``.option`` line). A
+shunt of 1 fS was enough for those two sweeps to converge without gmin stepping and hold every
+canary down to its failure. The 10 fS shunt is kept because it also converges at the cold points
+tried (tt and ss at 0 C and 1.62 V, fs at 0 C and 1.98 V). It carries 3 fA at 0.3 V, 0.3 % of the
+load at ss_cold. At tt, 27 C, 1.8 V the bench gives the same failure voltage at every code with
+and without the shunt, and its two-LSB decision moves from 7.142 to 7.141 us (``build/grid/ab``).
+Over the grid below, the first point of some sweeps still goes through gmin stepping, and every
+point of the grid keeps its written state.
+
+Decision budget of the drawn set
+--------------------------------
+
+This section works the decision budget of the plan's canary section on the set as drawn. Every
+figure in it is an extracted-layout figure. They come from plain ngspice decks in
+``build/grid/budget``, built on the netlist of a ``make canary-grid`` run folder (the extracted
+canary set, with the bias and the VCTRL string), at each corner's process, supply, temperature and
+res/cap corner, with the canary bench's gmin, abstol and node shunt.
+
+The load is the drain current of each canary's high-node load device at a HOLD operating point,
+code 0, 0.45 V rail, where every canary of every die holds. On the nominal die the six loads agree
+to 0.1 %. With the kit's mismatch and ``.option seed`` of 1 to 4 (the seeds of the mismatch map),
+seed 4 holds the weakest canary on every process, at 0.73 to 0.78 of the nominal load. The
+capacitances are those of canary 0 (``nominal_C.sp``), from an AC run at 1 MHz at a HOLD
+operating point (code 8, 0.45 V rail) in which the node is driven by a source and the other
+storage and VVDD nodes of canaries 0 and 3 are held at their operating points. They count the
+extracted wiring and every device on the node. The last column drives Q and VVDD together, as
+they fall at header-limited codes.
+
+=========  ==========  ===========  ======  ======  ======  =========
+corner     load        weakest      Q (fF)  QB      VVDD    Q + VVDD
+           nominal     load, seeds          (fF)    (fF)    (fF)
+           (nA)        1 to 4 (nA)
+=========  ==========  ===========  ======  ======  ======  =========
+tt         0.170       0.125        8.7     11.6    10.2    16.4
+ss_cold    0.0015      0.0012       8.7     11.2    10.2    16.4
+ff_hot     9.04        6.76         8.8     12.0    10.4    16.6
+sf_hot     0.111       0.087        8.7     11.5    10.3    16.3
+fs_hot     12.2        9.21         9.0     12.3    10.7    17.2
+=========  ==========  ===========  ======  ======  ======  =========
+
+Canary 3, which holds 1 on QB, reads within 0.5 fF of canary 0 (16.8 fF for QB and VVDD together
+at tt). Against the extracted wiring alone (``canary_layout.rst``), the devices add about 2.7 fF
+to Q and 2.3 fF to VVDD. Q and VVDD together carry 2.5 fF less than their sum, because the
+capacitance between them does not count when they move together.
+
+The trials below are transients of the same decks at code 8, two LSB below its static failure in
+the same deck and at 0.31 V (``trial_C_V.sp``). They run as the canary bench does: every node
+starts at 0 V, RESET lasts 1 us, then HOLD. The kick is the rail minus the lowest high node in the
+first 0.1 us after RESET is released. The threshold is the high input at which a comparator flags
+in a DC sweep with its low input at 0 V. The fall needed is the high node after the kick minus
+the threshold, and the time at I/C is that fall on Q and VVDD together at the load of the second
+and third columns above. Ranges run over the six canaries.
+
+=========  ========  =======  =========  =======  ==========  ==========  ===========  =========
+corner     code 8    trial    kick       thresh-  fall        time at     time at      flag in
+           failure   (mV)     (mV)       old      needed      I/C,        I/C, weak-   the trial
+           (mV)                          (mV)     (mV)        nominal     est (us)     (us)
+                                                              (us)
+=========  ========  =======  =========  =======  ==========  ==========  ===========  =========
+tt         362.5     342.5    71 to 90   164.5    88 to 107   8.5 to 10   12 to 14     7.0 to 8.8
+tt                   310      68 to 88            58 to 77    5.6 to 7.4  7.6 to 10    3.1 to 4.2
+ss_cold    348.5     328.5    70 to 81   148.5    99 to 110   1100        1400 to      3.5 to 5.6
+                                                              to 1200     1500
+ss_cold              310      70 to 80            81 to 92    880 to      1100 to      2.8 to 4.0
+                                                              1000        1300
+ff_hot     379.5     359.5    76 to 99   189.5    71 to 94    0.13 to     0.17 to      2.4
+                                                              0.17        0.23
+ff_hot               310      75 to 99            21 to 45    0.04 to     0.05 to      1.5
+                                                              0.08        0.11
+sf_hot     373.5     353.5    68 to 86   187.5    80 to 98    12 to 14    15 to 18     3.5 to 4.5
+sf_hot               310      66 to 84            38 to 57    5.6 to 8.3  7.2 to 11    1.7 to 2.2
+fs_hot     340.5     320.5    75 to 91   194.5    35 to 51    0.05 to     0.07 to      2.7
+                                                              0.07        0.09
+fs_hot               310      75 to 91            25 to 40    0.03 to     0.05 to      2.4
+                                                              0.06        0.08
+=========  ========  =======  =========  =======  ==========  ==========  ===========  =========
+
+The RESET release also kicks the low node 16 to 40 mV below ground, and it climbs back to within
+10 mV of ground by the flag. The fall needed takes the low node at 0 V.
+
+Against the 8 us by which FLIP must see a flag, the budget closes at ff_hot and fs_hot by a
+factor of more than 30. At tt and sf_hot it does not close two LSB below failure, even on the
+nominal load: 8.5 to 10 us at tt and 12 to 14 us at sf_hot, and 12 to 14 and 15 to 18 us on the
+weakest canary. At 0.31 V it closes at tt on the nominal load only, and at sf_hot not on every
+canary even there. At ss_cold the load gives about a millisecond, so a flag there within HOLD
+cannot come from the load.
+
+The flags in the trials come sooner than the budget allows at tt and sf_hot, because the load in
+those trials is not the static load. The trial starts every node at 0 V, and the load gate VLOAD
+comes out of the 1 us of RESET high. Its diodes, carrying only the replica current, bring it down
+over tens of microseconds. At RESET release VLOAD stands at 0.389 V at tt
+and 0.290 V at sf_hot, against 0.306 and 0.169 V at the operating point, and 7 us into HOLD it is
+still 12 and 31 mV high. Canary 0's load carries 0.75, 0.38 and 0.24 nA on average over 0 to 1,
+1 to 4 and 4 to 7 us of HOLD at tt (0.170 nA static), and 0.90, 0.42 and 0.23 nA at sf_hot
+(0.111 nA static), from ``x_trial_tt.sp`` and ``x_trial_sf_hot.sp``. The canary bench's decision
+times, and the grid's below, share this start, and at tt and sf_hot they are shorter than a
+settled load would give. At ss_cold the trials flag after 2.8 to 5.6 us, where the static load
+would take a millisecond, and VLOAD was not examined there. In the search, CALEN enables the replica branch from the idle state,
+where VLOAD is held at 0 V, so VLOAD would approach its static level from below during the first
+trials. That case was not run here.
+
+At the flag the high node stands 150 to 159 mV above the low node at tt, close to the DC
+threshold. At ff_hot and fs_hot it stands 83 to 138 mV above it, well past the threshold, because
+the comparator lags a fast fall. The canary bench on the same extracted set flags two LSB below
+failure 7.14 us into HOLD at tt (``build/grid/ab``), where the first canary of the table's trial
+flags after 7.0 us.
+
+Grid of the range
+-----------------
+
+These are the canary bench's figures at the 30 points of rule 3: each process at 0, 27 and 70 C
+and at 1.62 and 1.98 V, on the corner of its own process, from ``make canary-grid``
+(``build/canary_grid``, tables by ``scripts/canary_grid.py``). They are extracted-layout figures
+of the canary set, with the bias and the VCTRL string from their schematics, on the nominal die.
+The bench is the one with a 100 Ohm rail and ideal RESET and HOLD edges, with the node shunt
+described above. A point took 39 to 126 s of wall time (62 s on average), three runs sharing the machine at most. The decision columns are at code
+8, from the start of HOLD to the last rise of any flag before FLIP, and "no flag" means that none
+came within HOLD. A point is late when no flag comes within 8 us two LSB below failure.
+
+=======  ====  ====  ======  ======  =======  ========  ==========  ==========  ====
+process  temp  VDD   code 0  code 8  code 15  steps     decision    decision    late
+         (C)   (V)   (mV)    (mV)    (mV)     (mV)      1 LSB (us)  2 LSB (us)
+=======  ====  ====  ======  ======  =======  ========  ==========  ==========  ====
+tt       0     1.62  199     359     516      14 to 23  7.09        5.69        no
+tt       0     1.98  214     375     533      14 to 23  8.79        6.93        no
+tt       27    1.62  210     355     511      10 to 23  no flag     6.50        no
+tt       27    1.98  223     371     527      11 to 23  no flag     8.12        late
+tt       70    1.62  229     347     503      8 to 23   8.94        6.16        no
+tt       70    1.98  240     363     519      8 to 23   8.26        5.91        no
+ss       0     1.62  183     349     508      15 to 23  4.14        3.51        no
+ss       0     1.98  201     372     531      17 to 23  5.05        4.37        no
+ss       27    1.62  193     345     504      12 to 23  3.32        2.74        no
+ss       27    1.98  202     358     517      12 to 23  3.73        3.06        no
+ss       70    1.62  214     339     498      8 to 23   4.52        2.84        no
+ss       70    1.98  220     351     509      9 to 23   6.26        3.95        no
+ff       0     1.62  223     371     525      12 to 22  no flag     no flag     late
+ff       0     1.98  246     393     547      11 to 22  no flag     no flag     late
+ff       27    1.62  231     365     519      10 to 22  no flag     7.41        no
+ff       27    1.98  252     387     540      11 to 22  no flag     6.86        no
+ff       70    1.62  246     357     510      8 to 22   3.27        2.57        no
+ff       70    1.98  264     379     532      8 to 22   2.94        2.34        no
+sf       0     1.62  216     389     546      19 to 24  5.62        5.07        no
+sf       0     1.98  252     426     583      19 to 25  7.15        6.37        no
+sf       27    1.62  218     380     537      15 to 23  4.18        3.69        no
+sf       27    1.98  234     398     555      16 to 23  4.32        3.76        no
+sf       70    1.62  231     374     530      11 to 23  4.45        3.61        no
+sf       70    1.98  243     389     546      12 to 23  4.74        3.70        no
+fs       0     1.62  197     332     488      9 to 23   no flag     no flag     late
+fs       0     1.98  211     349     505      10 to 23  no flag     no flag     late
+fs       27    1.62  209     328     483      7 to 23   no flag     6.53        no
+fs       27    1.98  220     345     500      9 to 23   8.57        6.12        no
+fs       70    1.62  233     324     477      6 to 22   3.26        2.76        no
+fs       70    1.98  242     340     494      6 to 22   3.12        2.65        no
+=======  ====  ====  ======  ======  =======  ========  ==========  ==========  ====
+
+The late points are tt at 27 C and 1.98 V (8.12 us) and ff and fs at 0 C on both supplies, where
+neither trial flags. One LSB below failure gives no flag at tt, 27 C, on both supplies, at ff,
+27 C, on both, and at fs, 27 C, 1.62 V, and fs at 27 C and 1.98 V flags only after 8.57 us. At ff
+and fs the speed rule asks for a flag one LSB below failure, and that holds only at 70 C.
+
+The decision times at tt and sf are shorter than a settled load would give, because the bench's
+trial starts with the load gate high (see the decision budget above). That is why the tt and sf
+points pass here while the budget at the static load does not close at tt and sf_hot. At ss the
+trial's start was not examined. A "no" in the last column at those processes therefore does not show that rule 3 holds
+there. The retention bench was not run at the late points.
+
+Every point keeps its written state through the static sweeps, and the failure voltages of all
+16 codes follow below. Code 0 fails at 193 to 252 mV at 27 C on every process. Code 15 reaches
+483 and 500 mV at fs and 27 C, short of the 575 mV of rule 2. Every step lies within 6 to 25 mV,
+and the 25 mV step is at sf, 0 C, 1.98 V.
+
+Static failure voltage (mV) of each trim code:
+
+=======  ====  ====  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===
+process  temp  VDD   0    1    2    3    4    5    6    7    8    9    10   11   12   13   14   15
+=======  ====  ====  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===
+tt       0     1.62  199  213  232  250  271  293  315  337  359  382  404  426  449  471  494  516
+tt       0     1.98  214  228  248  266  287  309  331  353  375  398  420  443  465  488  510  533
+tt       27    1.62  210  220  235  249  268  289  310  332  355  377  399  422  444  467  489  511
+tt       27    1.98  223  234  250  265  284  305  326  348  371  393  415  438  460  482  505  527
+tt       70    1.62  229  237  246  255  268  285  304  326  347  369  391  414  436  458  481  503
+tt       70    1.98  240  248  258  269  282  300  320  341  363  385  407  430  452  474  496  519
+ss       0     1.62  183  198  218  237  259  281  304  326  349  372  394  417  440  463  486  508
+ss       0     1.98  201  218  240  260  282  304  327  349  372  395  417  440  463  485  508  531
+ss       27    1.62  193  205  220  236  256  277  300  322  345  367  390  413  436  458  481  504
+ss       27    1.98  202  214  232  248  269  290  313  335  358  380  403  426  448  471  494  517
+ss       70    1.62  214  222  232  242  256  274  295  317  339  362  384  407  430  452  475  498
+ss       70    1.98  220  229  240  251  267  285  307  328  351  373  396  418  441  464  486  509
+ff       0     1.62  223  235  250  266  285  306  328  349  371  393  415  437  459  481  503  525
+ff       0     1.98  246  257  273  288  307  328  350  371  393  415  437  459  481  503  525  547
+ff       27    1.62  231  241  253  265  282  301  322  344  365  387  409  431  453  475  497  519
+ff       27    1.98  252  263  275  287  304  324  344  366  387  409  431  453  475  497  518  540
+ff       70    1.62  246  254  263  271  282  297  316  336  357  379  400  422  444  466  488  510
+ff       70    1.98  264  272  281  290  303  319  338  358  379  401  423  444  466  488  510  532
+sf       0     1.62  216  235  259  279  300  322  344  367  389  411  434  456  479  501  524  546
+sf       0     1.98  252  271  296  316  337  359  381  404  426  448  471  493  515  538  560  583
+sf       27    1.62  218  233  253  271  292  313  335  358  380  402  425  447  469  492  514  537
+sf       27    1.98  234  250  271  289  310  332  354  376  398  421  443  465  488  510  533  555
+sf       70    1.62  231  242  256  270  288  308  330  352  374  396  418  441  463  485  508  530
+sf       70    1.98  243  255  270  285  303  324  345  367  389  412  434  456  479  501  523  546
+fs       0     1.62  197  206  217  230  247  267  288  310  332  354  377  399  421  444  466  488
+fs       0     1.98  211  221  233  246  264  284  305  327  349  371  393  416  438  460  483  505
+fs       27    1.62  209  216  225  235  248  265  285  306  328  350  372  394  416  439  461  483
+fs       27    1.98  220  229  239  249  263  281  301  323  345  367  389  411  433  456  478  500
+fs       70    1.62  233  239  245  251  259  270  285  303  324  345  367  389  411  433  455  477
+fs       70    1.98  242  248  255  262  271  284  300  319  340  362  384  406  428  450  472  494
+=======  ====  ====  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===  ===
+
 
 First cut
 ---------
