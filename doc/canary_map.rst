@@ -288,14 +288,15 @@ flags after 7.0 us.
 Grid of the range
 -----------------
 
-These are the canary bench's figures at the 30 points of rule 3: each process at 0, 27 and 70 C
-and at 1.62 and 1.98 V, on the corner of its own process, from ``make canary-grid``
-(``build/canary_grid``, tables by ``scripts/canary_grid.py``). They are extracted-layout figures
-of the canary set, with the bias and the VCTRL string from their schematics, on the nominal die.
-The bench is the one with a 100 Ohm rail and ideal RESET and HOLD edges, with the node shunt
-described above. A point took 39 to 126 s of wall time (62 s on average), three runs sharing the machine at most. The decision columns are at code
-8, from the start of HOLD to the last rise of any flag before FLIP, and "no flag" means that none
-came within HOLD. A point is late when no flag comes within 8 us two LSB below failure.
+These are the canary bench's figures at the 30 points of rule 3: each process at 0, 27 and 70 C and
+at 1.62 and 1.98 V, on the corner of its own process, from ``make canary-grid``
+(``build/canary_grid``, tables by ``scripts/canary_grid.py``). They are extracted-layout figures of
+the canary set, with the bias and the VCTRL string from their schematics, on the nominal die. The
+bench is the one with a 100 Ohm rail and ideal RESET and HOLD edges, with the node shunt described
+above. A point took 39 to 126 s of wall time (62 s on average), with up to three grid runs at once.
+The decision columns are at code 8, from the start of HOLD to the last rise of any flag before FLIP,
+and "no flag" means that none came within HOLD. A point is late when no flag comes within 8 us two
+LSB below failure.
 
 =======  ====  ====  ======  ======  =======  ========  ==========  ==========  ====
 process  temp  VDD   code 0  code 8  code 15  steps     decision    decision    late
