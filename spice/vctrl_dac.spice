@@ -1,22 +1,22 @@
-* vctrl_dac: 4-bit res_high_po string with a transmission-gate tree, taps 0 to 0.39 V
+* vctrl_dac: 4-bit res_high_po string with a transmission-gate tree, taps 0 to 0.43 V
 .subckt vctrl_dac VREF T0 T1 T2 T3 T0B T1B T2B T3B EN ENB VCTRL VDD VSS
 
 * string switch
 XMSW TOP ENB VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Vsg of 1.2 V when on, the string takes 0.5 uA
+* Vsg of 1.2 V when on, the string takes 0.51 uA
 
-* upper resistor, 6 x 266 kOhm
-XRU0 TOP U1 VSS sky130_fd_pr__res_high_po_0p35 l=266
-* 1.6 MOhm drops VREF to the top tap at 0.39 V, string 0.5 uA
-XRU1 U1 U2 VSS sky130_fd_pr__res_high_po_0p35 l=266
-XRU2 U2 U3 VSS sky130_fd_pr__res_high_po_0p35 l=266
-XRU3 U3 U4 VSS sky130_fd_pr__res_high_po_0p35 l=266
-XRU4 U4 U5 VSS sky130_fd_pr__res_high_po_0p35 l=266
-XRU5 U5 P15 VSS sky130_fd_pr__res_high_po_0p35 l=266
+* upper resistor, 6 x 254 kOhm
+XRU0 TOP U1 VSS sky130_fd_pr__res_high_po_0p35 l=253
+* 1.52 MOhm sets 0.51 uA, so a 23 kOhm unit is 12.1 mV and the top tap sits at 0.43 V
+XRU1 U1 U2 VSS sky130_fd_pr__res_high_po_0p35 l=253
+XRU2 U2 U3 VSS sky130_fd_pr__res_high_po_0p35 l=253
+XRU3 U3 U4 VSS sky130_fd_pr__res_high_po_0p35 l=253
+XRU4 U4 U5 VSS sky130_fd_pr__res_high_po_0p35 l=253
+XRU5 U5 P15 VSS sky130_fd_pr__res_high_po_0p35 l=253
 
-* taps, one 23 kOhm unit is 11.6 mV
-* five units to tap 1 and three to tap 2 skip the low codes, where the failure voltage moves
-* slowly with VCTRL, then two units a code keep every step under 25 mV
+* taps, two 23 kOhm units a code above tap 3
+* 24.2 mV of VCTRL a code gives steps of 23 to 24 mV where the failure voltage rises fastest
+* (0.97 mV per mV at ss_cold), the most reach at the top code that keeps a step under 25 mV
 XRS15_0 P15 P15_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
 XRS15_1 P15_1 P14 VSS sky130_fd_pr__res_high_po_0p35 l=23
 XRS14_0 P14 P14_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
@@ -41,21 +41,24 @@ XRS5_0 P5 P5_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
 XRS5_1 P5_1 P4 VSS sky130_fd_pr__res_high_po_0p35 l=23
 XRS4_0 P4 P4_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
 XRS4_1 P4_1 P3 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS3_0 P3 P3_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS3_1 P3_1 P2 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS2_0 P2 P2_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS2_1 P2_1 P2_2 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS2_2 P2_2 P1 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS1_0 P1 P1_1 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS1_1 P1_1 P1_2 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS1_2 P1_2 P1_3 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS1_3 P1_3 P1_4 VSS sky130_fd_pr__res_high_po_0p35 l=23
-XRS1_4 P1_4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=23
+XRS3_0 P3 P3_1 VSS sky130_fd_pr__res_high_po_0p35 l=25.7
+* 27 mV to tap 3, where the slope is still 0.8 to 0.9
+XRS3_1 P3_1 P2 VSS sky130_fd_pr__res_high_po_0p35 l=25.7
+XRS2_0 P2 P2_1 VSS sky130_fd_pr__res_high_po_0p35 l=20.6
+* 33 mV to tap 2, a 24 mV step at ss_cold
+XRS2_1 P2_1 P2_2 VSS sky130_fd_pr__res_high_po_0p35 l=20.6
+XRS2_2 P2_2 P1 VSS sky130_fd_pr__res_high_po_0p35 l=20.6
+XRS1_0 P1 P1_1 VSS sky130_fd_pr__res_high_po_0p35 l=29.1
+* 76 mV to tap 1, since near VCTRL = 0 the failure voltage moves only 0.1 to 0.4 mV per mV
+XRS1_1 P1_1 P1_2 VSS sky130_fd_pr__res_high_po_0p35 l=29.1
+XRS1_2 P1_2 P1_3 VSS sky130_fd_pr__res_high_po_0p35 l=29.1
+XRS1_3 P1_3 P1_4 VSS sky130_fd_pr__res_high_po_0p35 l=29.1
+XRS1_4 P1_4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=29.1
 
 * tree, one level a bit
 XN0_0A VSS T0B L1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP0_0A VSS T0 L1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* min size, the NMOS passes every tap below 0.4 V
+* min size, the NMOS passes every tap up to 0.43 V
 XN0_0B P1 T0 L1_0 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XP0_0B P1 T0B L1_0 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN0_1A P2 T0B L1_1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
