@@ -14,7 +14,7 @@ canary set: failure voltage over the trim codes, decision time and reset recover
 .option gmin=1e-18 abstol=1e-17 rshunt=1e14
 
 .param b0=0 b1=0 b2=0 b3=1
-* rail codes of the search trials: the previous trial, the decision trial and the one after it
+* rail codes of a search trial: the trial before it, the trial and the one after it
 .param prev=8 trial=6 next=10
 * 0 for the static sweeps on the ideal rail, 1 for the search trials on the LDO's rail
 .param search=0
@@ -22,8 +22,14 @@ canary set: failure voltage over the trim codes, decision time and reset recover
 .func bit(code, k) {floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))}
 
 * supplies
+* The rail DAC's string and the LDO have supplies of their own, off in the static sweeps. An idle
+* LDO on VDD sent every sweep point into gmin stepping, which lost the written canaries, and the
+* string made each point twice as dear. The code cells stay on VDD, since a tree left floating
+* at fs_hot solved the first point of each sweep to the canary's saddle.
 VDD vdd 0 {vdd}
 VREF vref 0 {vref}
+VDDL vddl 0 {vdd*search}
+VREFL vrefl 0 {vref*search}
 
 * trim pins, static levels through the driver's output resistance
 VT0 t0s 0 dc {b0*vdd}
@@ -44,13 +50,11 @@ RT2B t2bs t2b 1k
 RT3B t3bs t3b 1k
 
 * controller outputs, 1 ns edges on the 1 MHz clock
-* The DC values hold CAL and RESET for the static sweeps, and the idle state for the search
-* trials. A search trial starts idle, enters START at 0.5 us at the previous trial's code,
-* holds it from 5.5 us, steps to the trial's code with RESET at 15.5 us and releases it at
-* 16.5 us. At 26.5 us RESET returns with the next code, released at 27.5 us.
-VCCAL ccal 0 dc {vdd*(1-search)} pwl(0 0 0.5u 0 0.501u {vdd})
-VCLDO cldo 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd})
-VCRST crst 0 dc {vdd*(1-search)} pwl(0 0 0.5u 0 0.501u {vdd} 5.5u {vdd} 5.501u 0 15.5u 0 15.501u {vdd} 16.5u {vdd} 16.501u 0 26.5u 0 26.501u {vdd} 27.5u {vdd} 27.501u 0)
+* A search trial starts idle with the load bias off. START at 0.5 us raises CAL and the LDO at
+* the previous trial's code, its HOLD starts at 5.5 us, RESET at 15.5 us steps the rail to the
+* trial's code, its HOLD starts at 16.5 us, and at 26.5 us RESET returns with the next code.
+VCCAL ccal 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd})
+VCRST crst 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd} 5.5u {vdd} 5.501u 0 15.5u 0 15.501u {vdd} 16.5u {vdd} 16.501u 0 26.5u 0 26.501u {vdd} 27.5u {vdd} 27.501u 0)
 VCHOLD chold 0 dc 0 pwl(0 0 5.5u 0 5.501u {vdd} 15.5u {vdd} 15.501u 0 16.5u 0 16.501u {vdd} 26.5u {vdd} 26.501u 0 27.5u 0 27.501u {vdd})
 VCR0 cr0 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd*bit(prev,0)} 15.5u {vdd*bit(prev,0)} 15.501u {vdd*bit(trial,0)} 26.5u {vdd*bit(trial,0)} 26.501u {vdd*bit(next,0)})
 VCR1 cr1 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd*bit(prev,1)} 15.5u {vdd*bit(prev,1)} 15.501u {vdd*bit(trial,1)} 26.5u {vdd*bit(trial,1)} 26.501u {vdd*bit(next,1)})
@@ -59,15 +63,49 @@ VCR3 cr3 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd*bit(prev,3)} 15.5u {vdd*bit(prev,3)} 
 VCR4 cr4 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd*bit(prev,4)} 15.5u {vdd*bit(prev,4)} 15.501u {vdd*bit(trial,4)} 26.5u {vdd*bit(trial,4)} 26.501u {vdd*bit(next,4)})
 VCR5 cr5 0 dc 0 pwl(0 0 0.5u 0 0.501u {vdd*bit(prev,5)} 15.5u {vdd*bit(prev,5)} 15.501u {vdd*bit(trial,5)} 26.5u {vdd*bit(trial,5)} 26.501u {vdd*bit(next,5)})
 
+* The static sweeps take their controls from ideal sources through 1 kOhm, and the search trials
+* from the interface cells. Driven by the cells, the first point of each sweep solved to the
+* canary's saddle at fs_hot and no code was flagged.
+VRST rsts 0 {vdd}
+VRSTB rstbs 0 0
+VHOLD holds 0 0
+VHOLDB holdbs 0 {vdd}
+VCAL cals 0 {vdd}
+VCALB calbs 0 0
+RRST rsts rst {1k + search*1e15}
+RRSTB rstbs rstb {1k + search*1e15}
+RHOLD holds hold {1k + search*1e15}
+RHOLDB holdbs holdb {1k + search*1e15}
+RCAL cals calen {1k + search*1e15}
+RCALB calbs calenb {1k + search*1e15}
+RIRST rst_cell rst {1 + (1-search)*1e15}
+RIRSTB rstb_cell rstb {1 + (1-search)*1e15}
+RIHOLD hold_cell hold {1 + (1-search)*1e15}
+RIHOLDB holdb_cell holdb {1 + (1-search)*1e15}
+RICAL calen_cell calen {1 + (1-search)*1e15}
+RICALB calenb_cell calenb {1 + (1-search)*1e15}
+
+* rail: the ideal source for the static sweeps, the rail DAC and the LDO for the search trials
+VRAIL vrails 0 dc 0.95
+RRAIL vrails vrail {100 + search*1e15}
+RLDO vldo vrail {1 + (1-search)*1e15}
+
+* blocks
+XBIAS vref vbn vdd 0 bias
+XDAC vref t0 t1 t2 t3 t0b t1b t2b t3b calen calenb vctrl vdd 0 vctrl_dac
+XSET vrail vctrl vdd 0 vbn rst rstb hold holdb calen calenb f0 f1 f2 f3 f4 f5 canary_set
+XRDAC vrefl d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b vset 0 rail_dac
+XLDO vset vldo div div vddl 0 vbn ldoen ldoenb calen calenb ldo
+
 * interface cells
-XIRST crst 0 0 vdd vdd rst sky130_fd_sc_hd__buf_1
-XIRSTB crst 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_1
-XIHOLD chold 0 0 vdd vdd hold sky130_fd_sc_hd__buf_1
-XIHOLDB chold 0 0 vdd vdd holdb sky130_fd_sc_hd__inv_1
-XICALEN ccal 0 0 vdd vdd calen sky130_fd_sc_hd__buf_1
-XICALENB ccal 0 0 vdd vdd calenb sky130_fd_sc_hd__inv_1
-XILDOEN cldo 0 0 vdd vdd ldoen sky130_fd_sc_hd__buf_1
-XILDOENB cldo 0 0 vdd vdd ldoenb sky130_fd_sc_hd__inv_1
+XIRST crst 0 0 vdd vdd rst_cell sky130_fd_sc_hd__buf_1
+XIRSTB crst 0 0 vdd vdd rstb_cell sky130_fd_sc_hd__inv_1
+XIHOLD chold 0 0 vdd vdd hold_cell sky130_fd_sc_hd__buf_1
+XIHOLDB chold 0 0 vdd vdd holdb_cell sky130_fd_sc_hd__inv_1
+XICALEN ccal 0 0 vdd vdd calen_cell sky130_fd_sc_hd__buf_1
+XICALENB ccal 0 0 vdd vdd calenb_cell sky130_fd_sc_hd__inv_1
+XILDOEN ccal 0 0 vddl vddl ldoen sky130_fd_sc_hd__buf_1
+XILDOENB ccal 0 0 vddl vddl ldoenb sky130_fd_sc_hd__inv_1
 XID0 cr0 0 0 vdd vdd d0 sky130_fd_sc_hd__buf_1
 XID0B cr0 0 0 vdd vdd d0b sky130_fd_sc_hd__inv_1
 XID1 cr1 0 0 vdd vdd d1 sky130_fd_sc_hd__buf_1
@@ -81,18 +119,6 @@ XID4B cr4 0 0 vdd vdd d4b sky130_fd_sc_hd__inv_1
 XID5 cr5 0 0 vdd vdd d5 sky130_fd_sc_hd__buf_1
 XID5B cr5 0 0 vdd vdd d5b sky130_fd_sc_hd__inv_1
 
-* rail: the ideal source for the static sweeps, the rail DAC and LDO for the search trials
-VRAIL vrails 0 dc 0.95
-RRAIL vrails vrail {100 + search*1e15}
-RLDO vldo vrail {1 + (1-search)*1e15}
-
-* blocks
-XBIAS vref vbn vdd 0 bias
-XDAC vref t0 t1 t2 t3 t0b t1b t2b t3b calen calenb vctrl vdd 0 vctrl_dac
-XSET vrail vctrl vdd 0 vbn rst rstb hold holdb calen calenb f0 f1 f2 f3 f4 f5 canary_set
-XRDAC vref d0 d1 d2 d3 d4 d5 d0b d1b d2b d3b d4b d5b vset 0 rail_dac
-XLDO vset vldo div div vdd 0 vbn ldoen ldoenb calen calenb ldo
-
 * comparator outputs see the interface buffers
 CF0 f0 0 5f
 CF1 f1 0 5f
@@ -101,7 +127,7 @@ CF3 f3 0 5f
 CF4 f4 0 5f
 CF5 f5 0 5f
 
-* load probe: each high node and the load gate held, the header off; open otherwise
+* load probe: load gate and high nodes held, header off; open otherwise
 VPLOAD pload 0 0.3
 RPLOAD pload xset.vload {probe}
 RPCTRL vdd vctrl {probe}
@@ -137,8 +163,10 @@ let vdd_v = v(vdd)
 let half_v = vdd_v / 2
 set vddv = "$&vdd_v"
 set half = "$&half_v"
-alter VCRST dc = 0
-alter VCHOLD dc = $vddv
+alter VRST dc = 0
+alter VRSTB dc = $vddv
+alter VHOLD dc = $vddv
+alter VHOLDB dc = 0
 
 * failure voltage of every code: VRAIL swept down in HOLD until the first comparator flags.
 * A coarse sweep from 35 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
@@ -416,9 +444,12 @@ if $lo > 0
 * and the header off. The extracted set renumbers its devices, so the load's current is read
 * in the probe sources rather than by device name.
   alter VCCAL dc = $vddv
-  alter VCLDO dc = $vddv
   alter VCRST dc = 0
   alter VCHOLD dc = $vddv
+  alter VDDL dc = 0
+  alter RLDO = 1e15
+  alter RRAIL = 100
+  alter VRAIL dc = $&rail_v
   alter VPLOAD dc = $&load_gate
   alter RPLOAD = 1
   alter RPCTRL = 1
@@ -487,6 +518,9 @@ reset
 
 * codes 0 and 15 again at 27 C, same process and supply
 option temp = 27
+
+* the sweeps start from the written canaries, as the first ones do
+op
 set c27_0 = missing
 set c27_15 = missing
 foreach code 0 15
@@ -509,8 +543,10 @@ foreach code 0 15
     alter VT2B dc = 0
     alter VT3B dc = 0
   end
-  alter VCRST dc = 0
-  alter VCHOLD dc = $vddv
+  alter VRST dc = 0
+  alter VRSTB dc = $vddv
+  alter VHOLD dc = $vddv
+  alter VHOLDB dc = 0
   set top = 0.95
   set stop = 0.1
   set window = 0

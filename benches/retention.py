@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Retention bench: trim at 27 C, calibrate, hold and read back both patterns, butterflies at the corner."""
 
+import bisect
 import os
 import re
 import resource
@@ -71,6 +72,18 @@ STANDBY_WINDOW = (125e-6, 135e-6)
 HELD_WINDOW = (89e-6, 99e-6)
 
 READ_THRESHOLD = 0.1
+
+# The controller's two-flop synchronizer reads the ORed flag on the clock edge 8 cycles into HOLD,
+# and the FLIP after HOLD acts on it. Clock edges fall on 0.5 us + n us.
+FLAG_SAMPLE = 8e-6
+CLOCK_PHASE = 0.5e-6
+TRIALS = 6
+
+# canary failure voltage at trim code 15, bisected over the test rail to 2 mV
+CODE15 = 15
+FAILURE_LOW = 0.30
+FAILURE_HIGH = 0.80
+FAILURE_STEPS = 8
 
 # Trim test: RESET, then HOLD while the canary nodes are let go from 1 mS to 1e-14 S and
 # left free for two more points. A plain DC HOLD from RESET lands Newton on the canary's
@@ -495,21 +508,55 @@ def canary_fails(spice, code, vdd):
     return printed(output, f"flagsum[{last}]") > vdd / 2
 
 
-def trim_search(spice, target, vdd):
-    spice.command("\n".join([DC_OPTIONS, alter_all(CANARY_FORCE, STIFF), f"alter vfrail dc = {target:.4f}",
+def canary_test(spice, rail):
+    spice.command("\n".join([DC_OPTIONS, alter_all(CANARY_FORCE, STIFF), f"alter vfrail dc = {rail:.4f}",
                               f"alter vbfmode dc = {MODE_PATTERN}", "alter vcanmode dc = 1"]))
-    (trim, reached), tried = search_trim(lambda code: canary_fails(spice, code, vdd))
+
+
+def canary_test_end(spice):
     spice.command("\n".join([alter_all(CANARY_FORCE, OPEN), f"alter vbfmode dc = {MODE_OPEN}",
                               "alter vcanmode dc = 0", "alter vtrimset dc = -1"]))
+
+
+def trim_search(spice, target, vdd):
+    canary_test(spice, target)
+    (trim, reached), tried = search_trim(lambda code: canary_fails(spice, code, vdd))
+    canary_test_end(spice)
     return trim, reached, tried
+
+
+def failure_voltage(spice, code, vdd):
+    """Test rail at which the canary set at this trim code fails, or None outside the bisection's range."""
+    low, high = FAILURE_LOW, FAILURE_HIGH
+    canary_test(spice, low)
+    for _ in range(FAILURE_STEPS):
+        middle = (low + high) / 2
+        spice.command(f"alter vfrail dc = {middle:.4f}")
+        if canary_fails(spice, code, vdd):
+            low = middle
+        else:
+            high = middle
+
+    # an end that the bisection never moved from was never tried
+    ends = {FAILURE_LOW: True, FAILURE_HIGH: False}
+    for end, fails in ends.items():
+        if min(abs(low - end), abs(high - end)) < 1e-9:
+            spice.command(f"alter vfrail dc = {end:.4f}")
+            if canary_fails(spice, code, vdd) != fails:
+                canary_test_end(spice)
+                return None
+    canary_test_end(spice)
+    return (low + high) / 2
 
 
 # Sequence
 
-def sequence(spice, periphery, vdd, temp, trim):
+def sequence(spice, periphery, vdd, temp, trim, folder):
     saves = ["v(varray)", "v(ready)", "v(error)", "v(array_ok)", "v(xip.vrail)", "i(vdd)", "i(vref)"]
     saves += [f"v(code{i})" for i in range(6)]
     saves += [f"v(bl{c})" for c in range(COLUMNS)] + [f"v(blb{c})" for c in range(COLUMNS)]
+    search_nodes = ["v(xip.hold)"] + [f"v(xip.fail{k})" for k in range(6)] + [f"v(xip.d{k})" for k in range(6)]
+    saves += search_nodes
     spice.command(f"option temp={temp}\nalter vtrimset dc = {trim}")
     # A shunt of 1e15 Ohm on every node keeps Newton from crawling on the nearly floating
     # nodes of the canaries and switch trees (11 iterations a time point without it, 4 with).
@@ -519,6 +566,7 @@ def sequence(spice, periphery, vdd, temp, trim):
     # waveform for the datasheet's sequence plot
     codes = " ".join(f"v(code{i})" for i in range(6))
     spice.command(f"wrdata sequence.dat v(varray) v(xip.vrail) v(ready) v(array_ok) v(error) {codes}")
+    spice.command(f"wrdata search.dat {' '.join(search_nodes)}")
 
     half = vdd / 2
     commands = [f"let diff{c} = v(bl{c}) - v(blb{c})" for c in range(COLUMNS)]
@@ -553,9 +601,46 @@ def sequence(spice, periphery, vdd, temp, trim):
         for name, start in windows.items()))
     for name in windows:
         figures[f"vmin_{name}"] = printed(output, f"vmin_{name}")
+    figures["trials"] = search_trials(folder / "search.dat", vdd, T_SLEEP_A, figures["t_ready1"])
     # the save list of the sequence would otherwise also thin out every later analysis
     spice.command("destroy all\ndelete all\nsave all")
     return figures
+
+
+def search_trials(path, vdd, start, end):
+    """Code, flag at the controller's sample and the flag's rise into HOLD of each trial of the first search."""
+    lines = path.read_text().split("\n")
+    rows = [[float(field) for field in line.split()] for line in lines[1:] if line.strip()]
+    half = vdd / 2
+    time = [row[0] for row in rows]
+    hold = [row[1] for row in rows]
+    flag = [max(row[2:8]) for row in rows]
+    bits = [row[8:14] for row in rows]
+
+    def at(values, when):
+        index = min(max(1, bisect.bisect_left(time, when)), len(time) - 1)
+        t0, t1 = time[index - 1], time[index]
+        share = 0.0 if t1 == t0 else (when - t0) / (t1 - t0)
+        return values[index - 1] + share * (values[index] - values[index - 1])
+
+    def crossings(values, low, high):
+        found = []
+        for index in range(1, len(time)):
+            if low < time[index] <= high and values[index - 1] < half <= values[index]:
+                t0, t1 = time[index - 1], time[index]
+                found.append(t0 + (half - values[index - 1]) / (values[index] - values[index - 1]) * (t1 - t0))
+        return found
+
+    trials = []
+    for begin in crossings(hold, start, end)[:TRIALS]:
+        edge = CLOCK_PHASE + round((begin - CLOCK_PHASE) / PERIOD) * PERIOD
+        sample = edge + FLAG_SAMPLE - EDGE
+        code = sum(1 << k for k in range(6) if at([row[k] for row in bits], begin + PERIOD / 2) > half)
+        flagged = at(flag, sample) > half
+        rises = crossings(flag, begin, sample)
+        rose = (rises[-1] - begin if rises else 0.0) if flagged else None
+        trials.append((code, flagged, rose))
+    return trials
 
 
 def leakage(spice, held):
@@ -617,15 +702,21 @@ def main():
         target = target_rail(worst_27.vret)
         trim, reached, tried = trim_search(spice, target, vdd)
         lap("trim")
+        vfail_code15 = failure_voltage(spice, CODE15, vdd)
+        lap("code15")
         print(f"vret_max_27_mv = {worst_27.vret * 1e3:.2f}")
         print(f"worst_cell_27 = {worst_27.cell}")
         print(f"trim_target_mv = {target * 1e3:.1f}")
         print(f"trim = {trim}")
         print(f"trim_reached = {int(reached)}")
         print(f"trim_codes_tried = {' '.join(str(code) for code in tried)}")
+        if vfail_code15 is None:
+            print(f"retention: code {CODE15} does not fail between {FAILURE_LOW} and {FAILURE_HIGH} V", file=sys.stderr)
+        else:
+            print(f"vfail_code15_27c_mv = {vfail_code15 * 1e3:.1f}")
 
         # calibrate, hold and read back at the corner
-        figures = sequence(spice, periphery, vdd, temp, trim)
+        figures = sequence(spice, periphery, vdd, temp, trim, work)
         lap("sequence")
 
         # butterflies and leakage at the corner, same circuit
@@ -664,6 +755,11 @@ def main():
     for name in ("sleep1", "sleep2", "wake1", "wake2"):
         print(f"varray_min_{name}_mv = {figures[f'vmin_{name}'] * 1e3:.2f}")
     print(f"reuse_cycles = {int((figures['t_ready2'] - T_SLEEP_B) // PERIOD)}")
+    for number, (code, flagged, rose) in enumerate(figures["trials"], 1):
+        print(f"trial{number}_code = {code}")
+        print(f"trial{number}_flag = {int(flagged)}")
+        if rose is not None:
+            print(f"trial{number}_flag_us = {rose * 1e6:.2f}")
     for hold, cell in warmer.items():
         print(f"vret_max_{hold:g}c_mv = {cell.vret * 1e3:.2f}")
         print(f"rail_margin_{hold:g}c_mv = {(figures['held'] - cell.vret) * 1e3:.2f}")

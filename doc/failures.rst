@@ -391,3 +391,47 @@ canary deck found no rising comparator flag at trim code 0 in its sweep from 0.9
 stopped without a parameter file. The same deck found 183 and 190 mV at 1.62 and 1.80 V. Which
 part of the sweep lost the flag was not looked into.
 Not fixed: the point stands as failed in ``doc/model_records.rst``.
+
+Canary bench faster than the search
+-----------------------------------
+
+At tt the canary bench flagged its dice 3.6 to 7.3 us into HOLD two LSB below failure, while the
+sequence of tt sample 1 (trim code 9, failure at the 0.375 V target) flagged no trial at 0.337,
+0.317 or 0.307 V. Both were run on that die, in plain ngspice copies of the retention deck of
+tt sample 1 from the CI run (extracted canary set), because mismatch is drawn in netlist order and
+the canary bench's own deck draws other dice. One copy ran the sequence to 75 us with the canary
+nodes, the rail, VCTRL and each canary's load current saved. The other ran the canary bench's
+trial on the same die, with the controller idle, the rail at 0.355 V through 100 Ohm, ideal RESET
+and HOLD edges and every node starting at 0 V.
+
+The node capacitance, VCTRL and the RESET kick were alike in both. VCTRL rose to 0.68 V at each
+RESET release and was back at 0.261 V within 0.5 us, and the release dropped the high node by 66
+to 90 mV. The LDO's rail was 2 to 4 mV above its level at the release and settled within 1 us.
+The load current differed by one to two decades, because the stress load's gate (VLOAD) is fed
+by the replica current alone and moves over tens of microseconds.
+
+* In the canary bench the replica pull-ups start fully on, and VLOAD overshoots to 0.45 V. At the
+  RESET release it was still 0.381 V, and the six loads carried 0.82 to 1.21 nA, then 0.24 to
+  0.35 nA 3 us into HOLD and 0.13 to 0.18 nA at its end. The canary with the strongest load fell
+  by 16 mV/us from 1 to 5 us into HOLD and was flagged 4.1 us into HOLD, after the comparators, whose bias was
+  still rising too, had chattered 1.6 and 4.0 us into HOLD.
+* In the sequence the disabled load bias holds VLOAD at 0 V until CAL rises at 4.5 us, and it
+  then stood at only 0.21 V at the start of the first HOLD and 0.24, 0.26 and 0.28 V at the
+  fourth to sixth, against 0.294 V at the operating point. The step from 0.616 to 0.472 V at the second
+  RESET also pulled it down by 38 mV. Three microseconds into HOLD the loads carried 0.030 to
+  0.045 nA at 0.337 V, 0.050 to 0.075 nA at 0.317 V and 0.070 to 0.103 nA at 0.307 V, against
+  0.094 to 0.140 nA at the operating point, and from 2 to 8 us into HOLD the fastest high node
+  fell by 0.8, 3.7 and 5.8 mV/us.
+* On the same die with the biases settled for 20 us and the rail stepped down from 0.395 V at the
+  start of RESET, 0.355 V was not flagged either. The loads carried 0.067 to 0.123 nA and the
+  fastest high node fell by 3.9 mV/us.
+
+The canary bench thus timed its decision on a load that its own start left five to ten times too
+strong, while the search runs on a load still charging from 0 V.
+Fix: the canary bench's decision trials run as the search does. Each starts idle, raises CAL and
+the LDO as START does at the code that a search tries before it, holds there, then steps the rail
+to the trial's code through the rail DAC and the LDO, with RESET and HOLD through the interface's
+kit cells. The static sweeps keep their ideal rail and controls. The bench prints its weakest load
+4 us into HOLD (``load_min_na``). Not fixed in the
+circuit: the load's gate must reach its level before the search's first HOLD, and
+canary_decision_tt stays in ``signoff/pending``.
