@@ -133,21 +133,22 @@ def fall_rate(levels, crossings, window, window_values):
     return (v_a - v_b) / (t_b - t_a)
 
 
-def decision_time_us(rail, kick, flag, rate, distance, slope):
+def decision_time_us(rail, kick, flag, rate, distance, slope, sample_us, fall):
     """Time from the RESET release to the flag in the model's canary, for a trial distance below failure.
 
-    All voltages in V, rate in V/us. None when the canary does not fall.
+    The level stage flags once the node is below flag, the fall stage once it has fallen fall
+    below its level at sample_us. All voltages in V, rate in V/us. None when the canary does not fall.
     """
-    fall = rail - kick - flag
-    if fall <= 0:
+    level_fall = rail - kick - flag
+    if level_fall <= 0:
         return 0.0
     net = rate * (1.0 - math.exp(-distance / slope))
     if net <= 0:
         return None
-    return fall / net
+    return min(level_fall / net, sample_us + fall / net)
 
 
-def fit_slope(trials, kick, flag, rate, window_us, low=1e-4, high=1.0, points=400):
+def fit_slope(trials, kick, flag, rate, sample_us, fall, window_us, low=1e-4, high=1.0, points=400):
     """Header slope (V) that best gives the measured flag times of trials below failure.
 
     trials: (rail, distance below failure, flag time in us or None when no flag came within window_us).
@@ -163,7 +164,7 @@ def fit_slope(trials, kick, flag, rate, window_us, low=1e-4, high=1.0, points=40
     def cost(slope):
         total = 0.0
         for rail, distance, measured in usable:
-            model = decision_time_us(rail, kick, flag, rate, distance, slope)
+            model = decision_time_us(rail, kick, flag, rate, distance, slope, sample_us, fall)
             if measured is None:
                 if model is not None and model < window_us:
                     total += math.log(window_us / max(model, 1e-9)) ** 2
@@ -194,7 +195,8 @@ def fastest_canary(rates):
 
 ORDER = ("vdd", "temp", "vctrl", "vfail", "vset", "ldo_gain", "ldo_offset", "ldo_rout_kohm",
          "ldo_tau_cal_us", "ldo_tau_sleep_us", "hold_r_kohm", "leak_v", "leak_na", "canary_iload_na",
-         "canary_cnode_ff", "canary_kick_mv", "canary_flag_mv", "canary_slope_mv", "canary_stuck")
+         "canary_cnode_ff", "canary_kick_mv", "canary_flag_mv", "canary_slope_mv", "canary_sample_us",
+         "canary_fall_mv", "canary_stuck")
 COUNTS = {"vctrl": 16, "vfail": 16, "vset": 64}
 
 

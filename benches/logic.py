@@ -47,8 +47,8 @@ def edge_vfail(edge):
 def controller_params(edges, stuck=0):
     """Parameters for cases about the controller. The canary load is a thousand times the
     real one and the kick 1 mV, so a trial below failure is flagged 10 ns into HOLD and
-    one above it never is, and the LDO settles within the RESET cycle. The trial outcome
-    then depends only on the failure table."""
+    one above it never is, by either stage, and the LDO settles within the RESET cycle. The
+    trial outcome then depends only on the failure table."""
     if len(edges) != 16:
         raise BenchError("a failure table needs 16 trim codes")
     return {
@@ -70,6 +70,8 @@ def controller_params(edges, stuck=0):
         "canary_kick_mv": [1.0],
         "canary_flag_mv": [100.0],
         "canary_slope_mv": [1.0],
+        "canary_sample_us": [0.5],
+        "canary_fall_mv": [10.0],
         "canary_stuck": [stuck],
     }
 

@@ -38,6 +38,11 @@ LOWEST_TRIAL = 0.30
 LOAD_RAIL = 0.6
 LOAD_LEVELS = (0.45, 0.35)
 LOAD_WINDOW = (0.5e-6, 10e-6)
+# fall stage: a slot after the trials forces the high nodes down from the rail of the trial one
+# LSB below failure, at about the rate of that canary at tt (V/s)
+FALL_TRIAL = 1
+FALL_RATE = 5e3
+SLOTS = len(TRIAL_OFFSETS) + 1
 
 # array leakage: one sweep down from 1.8 V, so that every cell keeps its written state
 LEAK_TOP = 1.8
@@ -61,7 +66,7 @@ HIGH_NODES = ["q0", "q1", "q2", "qb3", "qb4", "qb5"]
 LOW_NODES = ["qb0", "qb1", "qb2", "q3", "q4", "q5"]
 
 # measures that a search expects to miss; their vectors keep the flag value set before them
-EXPECTED_MISSES = ("ta", "tb", "tf", "vh", "vl", "vflag", "level", "vf")
+EXPECTED_MISSES = ("ta", "tb", "tf", "vh", "vl", "vflag", "level", "vf", "ts", "vs", "sr", "tr", "vr", "vlr")
 
 
 
@@ -113,7 +118,7 @@ def canary_deck(header, cells, vdd, vref):
     # decision trials: the rail steps to each trial level during RESET
     pwl_rail, pwl_rst, pwl_hold = [], [], []
     start = 0.0
-    for index in range(len(TRIAL_OFFSETS)):
+    for index in range(SLOTS):
         release = start + TRIAL_RESET
         end = release + TRIAL_HOLD
         pwl_rail += [f"{start + 0.1e-6:.9g} {{vt{index - 1 if index else 0}}}",
@@ -127,9 +132,13 @@ def canary_deck(header, cells, vdd, vref):
     rstb = " ".join(re.sub(r" (\S+)$", lambda m: f" {vdd - float(m.group(1)):.4g}", p) for p in pwl_rst)
     hold = " ".join(pwl_hold)
     holdb = " ".join(re.sub(r" (\S+)$", lambda m: f" {vdd - float(m.group(1)):.4g}", p) for p in pwl_hold)
-    trial_params = " ".join(f"vt{i}=0.5" for i in range(len(TRIAL_OFFSETS)))
+    trial_params = " ".join(f"vt{i}=0.5" for i in range(SLOTS))
+    # the forced slot: switches closed from its start, the node ramped from its release
+    forced_start = len(TRIAL_OFFSETS) * (TRIAL_RESET + TRIAL_HOLD)
+    forced_release = forced_start + TRIAL_RESET
+    forced_end = forced_release + TRIAL_HOLD
     flags = ["f0", "f1", "f2", "f3", "f4", "f5"]
-    saves = " ".join(["vctrl", "vrail", "vforce#branch"] + flags + [f"xset.{n}" for n in HIGH_NODES + LOW_NODES])
+    saves = " ".join(["vctrl", "vrail", "vforce#branch", "xset.s"] + flags + [f"xset.{n}" for n in HIGH_NODES + LOW_NODES])
 
     lines = [
         "model bench: canary set over the trim codes, and its decision at the reference trim",
@@ -148,10 +157,12 @@ def canary_deck(header, cells, vdd, vref):
         *trim_sources,
         "",
         "* controls in HOLD for the DC sweeps; the transients step through the trials",
+        "* HOLDB feeds only the sample timer. It stays high in DC, so that S is high and each fall",
+        "* stage's held copy follows its node instead of floating, which made the sweeps about twice as slow.",
         f"VRST rsts 0 dc 0 pwl(0 {vdd} {rst})",
         f"VRSTB rstbs 0 dc {vdd} pwl(0 0 {rstb})",
         f"VHOLD holds 0 dc {vdd} pwl(0 0 {hold})",
-        f"VHOLDB holdbs 0 dc 0 pwl(0 {vdd} {holdb})",
+        f"VHOLDB holdbs 0 dc {vdd} pwl(0 {vdd} {holdb})",
         "RRST rsts rst 1k",
         "RRSTB rstbs rstb 1k",
         "RHOLD holds hold 1k",
@@ -175,9 +186,14 @@ def canary_deck(header, cells, vdd, vref):
         "XSET vrail vctrl vdd 0 vbn rst rstb hold holdb calen calenb f0 f1 f2 f3 f4 f5 canary_set",
         *[f"CF{k} f{k} 0 5f" for k in range(6)],
         "",
-        "* high nodes forced for the load current, open otherwise",
-        "VFORCE force 0 0.4",
+        "* high nodes forced for the load current and the flag level, open otherwise",
+        f"VFORCE force 0 dc 0.4 pwl(0 {{vt{SLOTS - 1}}} {forced_release:.9g} {{vt{SLOTS - 1}}}"
+        f" {forced_end:.9g} {{vt{SLOTS - 1} - {FALL_RATE * TRIAL_HOLD:g}}})",
         *[f"RFORCE{k} force xset.{node} 1e18" for k, node in enumerate(HIGH_NODES)],
+        "* and in the last slot of the trials",
+        f"VSWITCH switch 0 pwl(0 0 {forced_start:.9g} 0 {forced_start + EDGE:.9g} 1)",
+        *[f"SFORCE{k} force xset.{node} switch 0 force_switch" for k, node in enumerate(HIGH_NODES)],
+        ".model force_switch sw vt=0.5 vh=0.1 ron=1 roff=1e18",
         "",
         "* every canary starts in its written state",
         ".nodeset " + " ".join(f"v(xset.{n})=0.95" for n in HIGH_NODES),
@@ -193,7 +209,7 @@ def canary_deck(header, cells, vdd, vref):
         "alter VRST dc = 0",
         f"alter VRSTB dc = {vdd}",
         f"alter VHOLD dc = {vdd}",
-        "alter VHOLDB dc = 0",
+        f"alter VHOLDB dc = {vdd}",
         f"set half = {vdd / 2}",
         "set prev = -1",
     ]
@@ -290,13 +306,11 @@ def canary_deck(header, cells, vdd, vref):
         others = [j for j in range(6) if j != k]
         lines += [f"alter RFORCE{j} = 1e18" for j in others]
         lines += [f"alter RFORCE{k} = 1", "op", "let il = -vforce#branch", f"echo \"iload{k} = $&il\""]
-    # comparator flag level: one high node forced down at a time
+    # comparator flag level: every high node forced down together, each comparator read alone
+    lines += [f"alter RFORCE{k} = 1" for k in range(6)]
+    lines.append("dc VFORCE 0.45 0 -0.005")
     for k in range(6):
-        others = [j for j in range(6) if j != k]
-        lines += [f"alter RFORCE{j} = 1e18" for j in others]
         lines += [
-            f"alter RFORCE{k} = 1",
-            "dc VFORCE 0.45 0 -0.005",
             f"let diff = v(xset.{HIGH_NODES[k]}) - v(xset.{LOW_NODES[k]})",
             "let level = -1",
             f"if v(f{k})[0] < $half",
@@ -306,8 +320,8 @@ def canary_deck(header, cells, vdd, vref):
             "  end",
             "end",
             f"echo \"flag_level{k} = $&level\"",
-            "destroy all",
         ]
+    lines.append("destroy all")
     lines += [f"alter RFORCE{k} = 1e18" for k in range(6)]
 
     # header off in HOLD: the high node falls at I_load / C
@@ -345,20 +359,30 @@ def canary_deck(header, cells, vdd, vref):
             f"  alterparam vt{index} = $&level",
             f"  echo \"trial_rail{index} = $&level\"",
         ]
+        if index == FALL_TRIAL:
+            lines.append(f"  alterparam vt{SLOTS - 1} = $&level")
     lines += [
         "  reset",
-        f"  tran 5n {len(TRIAL_OFFSETS) * (TRIAL_RESET + TRIAL_HOLD):.9g} 0 50n uic",
+        f"  tran 5n {SLOTS * (TRIAL_RESET + TRIAL_HOLD):.9g} 0 50n uic",
     ]
     start = 0.0
     for index in range(len(TRIAL_OFFSETS)):
         release = start + TRIAL_RESET + 1.2e-9
         end = start + TRIAL_RESET + TRIAL_HOLD - 5e-9
+        lines += [
+            f"  let ts{index} = -1",
+            f"  meas tran ts{index} when v(xset.s) = $half fall = 1 from = {release:.9g} to = {end:.9g}",
+        ]
         for k, (high, low) in enumerate(zip(HIGH_NODES, LOW_NODES)):
             tag = f"{index}_{k}"
             lines += [
                 f"  let tf{tag} = -1",
                 f"  let vh{tag} = -1",
                 f"  let vl{tag} = -1",
+                f"  let vs{tag} = -1",
+                f"  if ts{index} > 0",
+                f"    meas tran vs{tag} find v(xset.{high}) at = ts{index}",
+                "  end",
                 f"  meas tran kick{tag} min v(xset.{high}) from = {release:.9g} to = {release + 0.3e-6:.9g}",
                 f"  meas tran last{tag} find v(f{k}) at = {end:.9g}",
                 f"  if last{tag} > $half",
@@ -369,10 +393,51 @@ def canary_deck(header, cells, vdd, vref):
                 f"      let tf{tag} = tf{tag} - {release:.9g}",
                 "    end",
                 "  end",
-                f"  echo \"trial{tag} = $&kick{tag} $&tf{tag} $&vh{tag} $&vl{tag}\"",
+                f"  echo \"trial{tag} = $&kick{tag} $&tf{tag} $&vh{tag} $&vl{tag} $&vs{tag}\"",
             ]
+        lines += [
+            f"  if ts{index} > 0",
+            f"    let ts{index} = ts{index} - {release:.9g}",
+            "  end",
+            f"  echo \"sample{index} = $&ts{index}\"",
+        ]
         start += TRIAL_RESET + TRIAL_HOLD
+
+    # fall stage: the flag of the forced slot, and the node's fall from where it stood as S fell
+    release = forced_release + 1.2e-9
+    end = forced_end - 5e-9
     lines += [
+        "  let sr = -1",
+        f"  meas tran sr when v(xset.s) = $half fall = 1 from = {release:.9g} to = {end:.9g}",
+    ]
+    for k, (high, low) in enumerate(zip(HIGH_NODES, LOW_NODES)):
+        lines += [
+            f"  let tr{k} = -1",
+            f"  let vsr{k} = -1",
+            f"  let vr{k} = -1",
+            f"  let vlr{k} = -1",
+            "  if sr > 0",
+            f"    meas tran vsr{k} find v(xset.{high}) at = sr",
+            f"    meas tran before{k} find v(f{k}) at = sr",
+            f"    meas tran after{k} find v(f{k}) at = {end:.9g}",
+            f"    if before{k} < $half",
+            f"      if after{k} > $half",
+            f"        meas tran tr{k} when v(f{k}) = $half rise = 1 from = sr to = {end:.9g}",
+            f"        if tr{k} > 0",
+            f"          meas tran vr{k} find v(xset.{high}) at = tr{k}",
+            f"          meas tran vlr{k} find v(xset.{low}) at = tr{k}",
+            f"          let tr{k} = tr{k} - sr",
+            "        end",
+            "      end",
+            "    end",
+            "  end",
+            f"  echo \"fall_ramp{k} = $&tr{k} $&vsr{k} $&vr{k} $&vlr{k}\"",
+        ]
+    lines += [
+        "  if sr > 0",
+        f"    let sr = sr - {release:.9g}",
+        "  end",
+        "  echo \"fall_sample = $&sr\"",
         "else",
         "  echo \"decision = missing\"",
         "end",
@@ -620,17 +685,37 @@ def canary_params(figures, vdd):
     if flags[chosen] <= 0:
         raise BenchError(f"comparator {chosen} never flagged its forced high node")
     rails = [numbers(figures, f"trial_rail{index}") for index in range(len(TRIAL_OFFSETS))]
-    kick_low = numbers(figures, f"trial0_{chosen}", 4)[0]
+    kick_low = numbers(figures, f"trial0_{chosen}", 5)[0]
     kick = rails[0] - kick_low
 
+    # the first trial starts from rest, where the bias has not settled and S falls late
+    samples = [numbers(figures, f"sample{index}") for index in range(len(TRIAL_OFFSETS))]
+    if min(samples) <= 0:
+        raise BenchError(f"S did not fall in every decision trial: {samples}")
+    sample = sum(samples[1:]) / len(samples[1:])
+
+    # the forced slot gives the fall stage's threshold, and the level stage must not flag first
+    if numbers(figures, "fall_sample") <= 0:
+        raise BenchError("S did not fall in the forced slot")
+    flag_after, sampled, flagged_high, flagged_low = numbers(figures, f"fall_ramp{chosen}", 4)
+    if flag_after <= 0:
+        raise BenchError(f"comparator {chosen}: the fall stage did not flag the forced ramp")
+    if flagged_high - flagged_low <= flags[chosen]:
+        raise BenchError(f"comparator {chosen}: the level stage flagged the forced ramp")
+    fall = sampled - flagged_high
+
     failure = vfail[TRIM]
-    trials = []
+    trials, trial_falls = [], []
     for index, rail in enumerate(rails):
-        times = [numbers(figures, f"trial{index}_{k}", 4)[1] for k in range(6)]
-        flagged = [t for t in times if t > 0]
-        trials.append((rail, failure - rail, min(flagged) * 1e6 if flagged else None))
+        rows = [numbers(figures, f"trial{index}_{k}", 5) for k in range(6)]
+        flagged = [(row[1], row) for row in rows if row[1] > 0]
+        first = min(flagged)[1] if flagged else None
+        trials.append((rail, failure - rail, first[1] * 1e6 if first else None))
+        # the first flag's fall from its level when S fell, where the fall stage gave it
+        late = first is not None and first[1] > samples[index] and first[2] - first[3] > flags[chosen]
+        trial_falls.append(first[4] - first[2] if late else None)
     rate_us = rates[chosen] * 1e-6
-    slope = model_params.fit_slope(trials, kick, flags[chosen], rate_us, TRIAL_HOLD * 1e6)
+    slope = model_params.fit_slope(trials, kick, flags[chosen], rate_us, sample * 1e6, fall, TRIAL_HOLD * 1e6)
     return {
         "vfail": vfail, "vctrl": vctrl,
         "canary_iload_na": iload[chosen] * 1e9,
@@ -638,8 +723,11 @@ def canary_params(figures, vdd):
         "canary_kick_mv": kick * 1e3,
         "canary_flag_mv": flags[chosen] * 1e3,
         "canary_slope_mv": slope * 1e3,
+        "canary_sample_us": sample * 1e6,
+        "canary_fall_mv": fall * 1e3,
         "canary_stuck": 0,
-    }, {"canary": chosen, "trials": trials, "rate_mv_us": rate_us * 1e3}
+    }, {"canary": chosen, "trials": trials, "trial_falls": trial_falls, "rate_mv_us": rate_us * 1e3,
+        "forced_from_mv": sampled * 1e3, "forced_flag_us": flag_after * 1e6}
 
 
 def ldo_points(figures, mode, load, count):
@@ -789,16 +877,22 @@ def main():
     for volts, current in zip(params["leak_v"], params["leak_na"]):
         print(f"leak_{int(round(volts * 1000))}mv_na = {current:.4f}")
     print(f"canary_index = {canary_info['canary']}")
-    for name in ("canary_iload_na", "canary_cnode_ff", "canary_kick_mv", "canary_flag_mv", "canary_slope_mv"):
+    for name in ("canary_iload_na", "canary_cnode_ff", "canary_kick_mv", "canary_flag_mv", "canary_slope_mv",
+                 "canary_sample_us", "canary_fall_mv"):
         print(f"{name} = {params[name]:.4g}")
     print(f"canary_rate_mv_us = {canary_info['rate_mv_us']:.4g}")
+    print(f"canary_fall_forced_from_mv = {canary_info['forced_from_mv']:.1f}")
+    print(f"canary_fall_forced_flag_us = {canary_info['forced_flag_us']:.3f}")
     for index, (rail_v, distance, flag_us) in enumerate(canary_info["trials"]):
         model_us = model_params.decision_time_us(
             rail_v, params["canary_kick_mv"] * 1e-3, params["canary_flag_mv"] * 1e-3,
-            canary_info["rate_mv_us"] * 1e-3, distance, params["canary_slope_mv"] * 1e-3)
+            canary_info["rate_mv_us"] * 1e-3, distance, params["canary_slope_mv"] * 1e-3,
+            params["canary_sample_us"], params["canary_fall_mv"] * 1e-3)
+        trial_fall = canary_info["trial_falls"][index]
         print(f"trial{index}_below_mv = {distance * 1e3:.1f}")
         print(f"trial{index}_flag_us = {flag_us if flag_us is not None else -1:.3f}")
         print(f"trial{index}_model_flag_us = {model_us if model_us is not None else -1:.3f}")
+        print(f"trial{index}_fall_mv = {trial_fall * 1e3 if trial_fall is not None else -1:.1f}")
     for name, figures in runs.items():
         print(f"{name}_s = {figures['_seconds']:.1f}")
     print(f"model_run_s = {model_seconds:.1f}")

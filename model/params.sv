@@ -21,6 +21,8 @@ package model_params;
     //   canary_kick_mv 1           drop of the high node at the RESET release
     //   canary_flag_mv 1           high node above the low node where the comparator flags
     //   canary_slope_mv 1          rail drop below failure per e-fold fall of the header current
+    //   canary_sample_us 1         S falls this long after the RESET release
+    //   canary_fall_mv 1           fall below the level sampled as S falls where the fall stage flags
     //   canary_stuck 1             comparators stuck at "fail", as a bit mask
 
     localparam int CODES = 64;
@@ -37,13 +39,15 @@ package model_params;
     real leak_v[LEAK_POINTS], leak_na[LEAK_POINTS];
     int  leak_count;
     real canary_iload_na, canary_cnode_ff, canary_kick_mv, canary_flag_mv, canary_slope_mv;
+    real canary_sample_us, canary_fall_mv;
     int  canary_stuck;
     bit  loaded;
 
-    string NAMES[19] = '{
+    string NAMES[21] = '{
         "vdd", "temp", "vctrl", "vfail", "vset", "ldo_gain", "ldo_offset", "ldo_rout_kohm",
         "ldo_tau_cal_us", "ldo_tau_sleep_us", "hold_r_kohm", "leak_v", "leak_na", "canary_iload_na",
-        "canary_cnode_ff", "canary_kick_mv", "canary_flag_mv", "canary_slope_mv", "canary_stuck"
+        "canary_cnode_ff", "canary_kick_mv", "canary_flag_mv", "canary_slope_mv", "canary_sample_us",
+        "canary_fall_mv", "canary_stuck"
     };
 
     real values[CODES];
@@ -73,7 +77,7 @@ package model_params;
     task automatic load(input string path);
         int fd, count, leak_v_count, leak_na_count;
         string name, rest;
-        bit seen[19];
+        bit seen[21];
 
         fd = $fopen(path, "r");
         if (fd == 0) $fatal(1, "model parameters: cannot open %s", path);
@@ -123,6 +127,8 @@ package model_params;
                 else if (name == "canary_kick_mv")   canary_kick_mv = values[0];
                 else if (name == "canary_flag_mv")   canary_flag_mv = values[0];
                 else if (name == "canary_slope_mv")  canary_slope_mv = values[0];
+                else if (name == "canary_sample_us") canary_sample_us = values[0];
+                else if (name == "canary_fall_mv")   canary_fall_mv = values[0];
                 else                                 canary_stuck = int'(values[0]);
             end
         end
@@ -133,8 +139,8 @@ package model_params;
             $fatal(1, "model parameters: leak_v and leak_na need the same count, at least 2");
         leak_count = leak_v_count;
         if (vdd <= 0 || ldo_tau_cal_us <= 0 || ldo_tau_sleep_us <= 0 || canary_cnode_ff <= 0
-            || canary_slope_mv <= 0 || canary_iload_na < 0)
-            $fatal(1, "model parameters: a supply, time constant, capacitance, slope or load is not positive");
+            || canary_slope_mv <= 0 || canary_iload_na < 0 || canary_sample_us <= 0 || canary_fall_mv <= 0)
+            $fatal(1, "model parameters: a supply, time, capacitance, slope, fall or load is not positive");
         for (int i = 0; i < leak_count; i++)
             if (leak_na[i] <= 0) $fatal(1, "model parameters: leak_na must be positive");
         for (int i = 1; i < leak_count; i++)

@@ -142,6 +142,6 @@ def test_parameter_file_has_every_name(tmp_path):
     logic.write_params(path, logic.controller_params([5] * 16))
     counts = {line.split()[0]: len(line.split()) - 1
               for line in path.read_text().splitlines() if not line.startswith("#")}
-    assert len(counts) == 19
+    assert len(counts) == 21
     assert counts["vctrl"] == counts["vfail"] == 16 and counts["vset"] == 64
     assert counts["leak_v"] == counts["leak_na"]

@@ -98,18 +98,43 @@ def test_fastest_canary_in_any_order(rates, index):
     assert mp.fastest_canary(rates) == index
 
 
-def test_decision_time():
+# a fall stage that samples late and needs a large fall never flags first
+NO_FALL = (100.0, 1.0)
+
+
+def test_decision_time_of_the_level_stage():
     # 60 mV to fall at 16 mV/us on a fully off header
-    assert mp.decision_time_us(0.315, 0.088, 0.167, 0.016, 10.0, 0.02) == pytest.approx(3.75, rel=1e-3)
+    assert mp.decision_time_us(0.315, 0.088, 0.167, 0.016, 10.0, 0.02, *NO_FALL) == pytest.approx(3.75, rel=1e-3)
     # one e-fold below failure the net rate is 63 % of the load's
-    assert mp.decision_time_us(0.315, 0.088, 0.167, 0.016, 0.02, 0.02) == pytest.approx(3.75 / mp.E_FOLD, rel=1e-3)
+    assert mp.decision_time_us(0.315, 0.088, 0.167, 0.016, 0.02, 0.02, *NO_FALL) \
+        == pytest.approx(3.75 / mp.E_FOLD, rel=1e-3)
 
 
-def synthetic_trials(slope, rate=0.016, kick=0.088, flag=0.167, failure=0.385, window=14.0):
+def test_decision_time_of_the_fall_stage():
+    # 130 mV to the level stage, but 18 mV after the sample at 1.4 us
+    assert mp.decision_time_us(0.385, 0.088, 0.167, 0.016, 10.0, 0.02, 1.4, 0.018) \
+        == pytest.approx(1.4 + 0.018 / 0.016, rel=1e-3)
+    net = 0.016 * mp.E_FOLD
+    assert mp.decision_time_us(0.385, 0.088, 0.167, 0.016, 0.02, 0.02, 1.4, 0.018) \
+        == pytest.approx(1.4 + 0.018 / net, rel=1e-3)
+
+
+def test_decision_time_takes_the_earlier_stage():
+    # the level stage is reached before S falls
+    assert mp.decision_time_us(0.315, 0.088, 0.167, 0.016, 10.0, 0.02, 5.0, 0.018) == pytest.approx(3.75, rel=1e-3)
+    # the kick alone flags
+    assert mp.decision_time_us(0.25, 0.088, 0.167, 0.016, 10.0, 0.02, 1.4, 0.018) == 0.0
+
+
+def test_decision_time_above_failure_never_flags():
+    assert mp.decision_time_us(0.395, 0.088, 0.167, 0.016, -0.01, 0.02, 1.4, 0.018) is None
+
+
+def synthetic_trials(slope, rate=0.016, kick=0.088, flag=0.167, failure=0.385, window=14.0, fall=NO_FALL):
     trials = []
     for distance in (-0.01, 0.01, 0.02, 0.04, 0.08):
         rail = failure - distance
-        time_us = mp.decision_time_us(rail, kick, flag, rate, distance, slope) if distance > 0 else None
+        time_us = mp.decision_time_us(rail, kick, flag, rate, distance, slope, *fall) if distance > 0 else None
         trials.append((rail, distance, time_us if time_us is not None and time_us < window else None))
     return trials
 
@@ -118,17 +143,37 @@ def synthetic_trials(slope, rate=0.016, kick=0.088, flag=0.167, failure=0.385, w
 def test_fit_slope_recovers_a_known_slope(slope):
     trials = synthetic_trials(slope)
     assert any(trial[2] is not None for trial in trials)
-    assert mp.fit_slope(trials, 0.088, 0.167, 0.016, 14.0) == pytest.approx(slope, rel=0.05)
+    assert mp.fit_slope(trials, 0.088, 0.167, 0.016, *NO_FALL, 14.0) == pytest.approx(slope, rel=0.05)
+
+
+@pytest.mark.parametrize("slope", [0.010, 0.040, 0.250])
+def test_fit_slope_recovers_a_known_slope_through_the_fall_stage(slope):
+    trials = synthetic_trials(slope, fall=(1.4, 0.018))
+    assert any(trial[2] is not None and trial[2] > 1.4 for trial in trials)
+    assert mp.fit_slope(trials, 0.088, 0.167, 0.016, 1.4, 0.018, 14.0) == pytest.approx(slope, rel=0.05)
+
+
+def test_fit_slope_without_the_fall_stage_reads_a_steeper_header():
+    # flag times that only the fall stage gives need a far smaller slope from the level stage alone
+    trials = synthetic_trials(0.040, fall=(1.4, 0.018))
+    assert mp.fit_slope(trials, 0.088, 0.167, 0.016, *NO_FALL, 14.0) < 0.020
+
+
+def test_fit_slope_without_a_flag_keeps_every_trial_unflagged():
+    trials = [(0.385 - d, d, None) for d in (-0.01, 0.01, 0.02, 0.04, 0.08)]
+    slope = mp.fit_slope(trials, 0.088, 0.167, 0.016, 1.4, 0.018, 14.0)
+    for rail, distance, _ in trials[1:]:
+        assert mp.decision_time_us(rail, 0.088, 0.167, 0.016, distance, slope, 1.4, 0.018) >= 14.0
 
 
 def test_fit_slope_without_a_trial_below_failure_fails():
     with pytest.raises(ModelError):
-        mp.fit_slope([(0.395, -0.01, None)], 0.088, 0.167, 0.016, 14.0)
+        mp.fit_slope([(0.395, -0.01, None)], 0.088, 0.167, 0.016, 1.4, 0.018, 14.0)
 
 
 def test_fit_slope_without_a_load_fails():
     with pytest.raises(ModelError):
-        mp.fit_slope(synthetic_trials(0.04), 0.088, 0.167, 0.0, 14.0)
+        mp.fit_slope(synthetic_trials(0.04), 0.088, 0.167, 0.0, 1.4, 0.018, 14.0)
 
 
 # parameter file
@@ -139,7 +184,8 @@ def complete():
         "vset": [0.15 + 0.005 * i for i in range(64)], "ldo_gain": 2.0, "ldo_offset": 0.002,
         "ldo_rout_kohm": 0.48, "ldo_tau_cal_us": 0.43, "ldo_tau_sleep_us": 1.9, "hold_r_kohm": 0.57,
         "leak_v": [0.3, 1.8], "leak_na": [0.68, 3.76], "canary_iload_na": 0.17, "canary_cnode_ff": 10.6,
-        "canary_kick_mv": 88, "canary_flag_mv": 167, "canary_slope_mv": 256, "canary_stuck": 0,
+        "canary_kick_mv": 88, "canary_flag_mv": 167, "canary_slope_mv": 256, "canary_sample_us": 1.4,
+        "canary_fall_mv": 18, "canary_stuck": 0,
     }
 
 
