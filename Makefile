@@ -4,7 +4,7 @@ CORNER ?= tt
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 
-.PHONY: all netlists layout test retention canary ldo cell-margin signoff clean canary-map recal crossings retention-30
+.PHONY: all netlists layout layout-plots test retention canary ldo cell-margin signoff clean canary-map recal crossings retention-30
 
 all: netlists cosim layout
 
@@ -27,6 +27,10 @@ layout: build/gds/canary_set.gds
 build/gds/canary_set.gds: scripts/canary_layout.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) scripts/canary_layout.py $@
+
+# pictures of the drawn set for doc/canary_layout.rst
+layout-plots: layout
+	$(KLAYOUT_PYTHON) scripts/layout_plot.py build/gds/canary_set.gds doc
 
 # one bench at one corner, while designing
 retention: all

@@ -1,14 +1,18 @@
 Canary set layout
 =================
 
-The canary set (six canaries, their six comparators and the replica branch of the stress load)
-is drawn by ``scripts/canary_layout.py``, a klayout.db script that places devices from layers and
+The canary set (six canaries, their six comparators, the sample timer of the comparators' fall
+stage and the replica branch of the stress load) is drawn by ``scripts/canary_layout.py``, a klayout.db script that places devices from layers and
 wires them with a fixed pattern. ``make layout`` writes ``build/gds/canary_set.gds``. The GDS is
 never committed.
 
 .. image:: canary_set_layout.png
 
 .. image:: canary_set_slice.png
+
+The pictures are drawn from the GDS by ``scripts/layout_plot.py`` (``make layout-plots``): the
+whole set, and its left end with the resistor bank, the replica load, the sample timer and the
+first canary and comparator.
 
 How it is drawn
 ---------------
@@ -23,12 +27,19 @@ six res_high_po_0p35 bars, 100 um each, below the lower channel.
 
 From the top down:
 
+* short tracks of the canaries' storage nodes (Q, QB and VVDD of each canary), above their own
+  row, so that their stubs stay clear of every other net's stubs;
 * the canary row: the replica pull-ups and load diodes, a dummy canary, the six canaries
-  (each with its comparator's input pair beside it) and a second dummy;
+  (each with both input pairs of its comparator beside it) and a second dummy;
 * the channel of the canary row;
-* the comparator row: the bias copy of the load, then the rest of each comparator below its
-  canary;
+* the comparator row: the bias copy of the load, the sample timer, then the rest of each
+  comparator below its canary, with the hold capacitor of its fall stage;
 * the channel of the comparator row and the resistor bank.
+
+The load gate VLOAD, and in each comparator the held level H, the fall stage's output O2S and its
+tail, and the sample line S, keep free tracks on both sides in the channels. Packed side by side,
+VLOAD took 12.6 fF from RST, S 6.9 fF into O2S, and O2S 6.4 fF from the level stage's output,
+each enough to lose a decision (``failures.rst``).
 
 Matching
 --------
@@ -50,7 +61,7 @@ Checks
 ------
 
 ``signoff run signoff/canary_set.toml`` passes DRC (KLayout's deck and Magic's full rules, zero
-errors) and LVS (Magic and netgen). The set is 13,166 um2. The planted fault
+errors) and LVS (Magic and netgen). The set is 33,614 um2. The planted fault
 ``tests/faults/canary_pulldown_gates.patch`` draws the canary pull-downs with their gates on the
 wrong storage nodes, and LVS catches it.
 
@@ -61,64 +72,28 @@ set's schematic has no wire estimates any more.
 What the extraction costs
 -------------------------
 
-The storage nodes of a canary carry much more wiring than the 0.3 fF that the schematic used to
-estimate. ``signoff extract signoff/canary_set.toml canary_set`` gives these totals of the
-extracted wire capacitance (extracted layout):
+``signoff extract signoff/canary_set.toml canary_set`` gives these totals of the extracted wire
+capacitance (extracted layout, the drawing of this revision against the one before it):
 
-==========  =====
-net         fF
-==========  =====
-Q0          6.0
-QB0         7.1
-Q3          5.6
-QB3         7.8
-XC0/VVDD    7.9
-==========  =====
+==========  ===========  ==========
+net         before (fF)  now (fF)
+==========  ===========  ==========
+Q0          6.0          6.3
+QB0         7.1          6.7
+Q3          5.6          5.0
+QB3         7.8          8.4
+XC0/VVDD    7.9          5.5
+VLOAD       91           66
+XK0/H                    17, with 130 fF of hold capacitor
+XK0/O2S                  15, with 35 fF of capacitor
+==========  ===========  ==========
 
-About a third of it goes to VSS through the substrate, and the rest couples to the neighbouring
-stubs and tracks. The tracks of the storage nodes are drawn narrow and keep the tracks on either
-side free along their length, which took Q0 from 19 fF in the first drawing down to 6 fF.
+The storage tracks above the row took VVDD from 7.9 to 5.5 fF. The storage nodes gained little
+otherwise, since most of their wiring lies in the strips, stubs and gate bars of the canary's
+own devices. The set is 33,614 um2 (13,166 um2 before), most of it in the comparators' fall
+stages and their capacitors.
 
-The decision time of the canary bench rises with it. The figures below are the canary bench
-(``benches/canary.sp``), one LSB (10 mV) below failure at code 8, and two LSB for the second
-column.
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - schematic, 1 LSB / 2 LSB (us)
-     - extracted, 1 LSB / 2 LSB (us)
-   * - tt
-     - 2.90 / 2.05
-     - no flag within HOLD / 7.14
-   * - ff_hot
-     - 1.75 / 1.50
-     - 2.94 / 2.34
-   * - fs_hot
-     - 2.30 / 2.00
-     - 3.12 / 2.65
-
-The schematic column is from ``signoff sim signoff/avertbitloss.toml canary --corner C`` before
-the set was drawn, and the extracted one from ``signoff run signoff/canary_set.toml``. At tt the
-load is 0.16 nA. A plain ngspice run of the extracted set with HOLD stretched to 40 us (code 8)
-flags canary 0 10.5 us after HOLD starts one LSB below failure and 7.1 us after it two LSB below,
-against 9 us of HOLD. The speed rule of the plan holds at tt only in its own terms (two LSB, within
-HOLD), and it misses the 6 us that the calibration sequence budgets for a flag. The bench's reset
-case starts from a trial one LSB below failure, so at tt it reads 0 because that trial is not
-flagged, not because RESET fails. The row ``canary_decision`` of ``signoff/canary_set.toml`` holds
-one LSB to 6 us at ff_hot and fs_hot, where it binds, and the tt figures stand in
-``signoff/pending``. A canary drawn as one compact cell, with its storage nodes wired in local
-interconnect instead of through the channel, is the fix we expect to bring the nodes under
-2 fF. It is not drawn yet.
-
-On mismatch dice it is slower still. A plain ngspice run of tt sample 1's retention deck, with the
-canary set's controls and rail forced (RESET for 1 us at 0.375 V, then HOLD, code 15), shows the
-high node of canary 0 at 0.283 V 1 us into HOLD and at 0.253 V 8 us into it, a sag of about
-4 mV/us, while on the nominal die this code fails statically at 0.52 V (``canary_map.rst``). The header is off at this code, so the load
-discharges the storage node and VVDD together, some 15 to 20 fF of extracted wiring, with a
-current of a few tens of picoamperes. The comparator flags once the high node is about 0.17 V
-above the low one, which this canary would reach some 20 us into HOLD. A flag within HOLD at tt
-therefore needs either storage and VVDD nodes of a few femtofarads (a compact canary cell wired in
-local interconnect) or a stress load several times stronger, with the trim range moved to keep
-code 0 below 0.31 V.
+The decision times of the set are in ``canary_map.rst``. The canary bench's decision trials now run
+in the search's conditions (``benches/canary_trial.sp``), and the rows ``canary_decision`` (one LSB
+at ff_hot and fs_hot) and ``canary_decision_2lsb`` (two LSB at tt and sf_hot) of
+``signoff/canary_set.toml`` hold them.

@@ -432,6 +432,51 @@ Fix: the canary bench's decision trials run as the search does. Each starts idle
 the LDO as START does at the code that a search tries before it, holds there, then steps the rail
 to the trial's code through the rail DAC and the LDO, with RESET and HOLD through the interface's
 kit cells. The static sweeps keep their ideal rail and controls. The bench prints its weakest load
-4 us into HOLD (``load_min_na``). Not fixed in the
-circuit: the load's gate must reach its level before the search's first HOLD, and
-canary_decision_tt stays in ``signoff/pending``.
+4 us into HOLD (``load_min_na``). In the circuit, the replica branch of the load bias is now on
+in sleep as well, so VLOAD stands at its operating point when a search starts. It costs the bias
+copy's 0.2 uA of standby current.
+
+Storage tracks that moved the load gate beside RST
+--------------------------------------------------
+
+The storage nodes were first given short tracks of their own above the canary row, to cut their
+wiring (Q0 from 6.0 to 5.3 fF and VVDD from 7.9 to 5.5 fF, extracted). The channel then packed
+VLOAD beside RST, and the extraction gave them 12.6 fF of coupling on 74.5 fF. Each RESET
+release pulled VLOAD down by some 0.24 V, the loads turned nearly off, and a canary 40 mV below
+its failure held through the whole of HOLD at tt and sf_hot.
+Fix: VLOAD keeps free tracks on both sides. Its coupling to RST is now 0.7 fF and to VRAIL 2.2 fF,
+of 66 fF (``signoff extract``, drawn set).
+
+Sampling loop ringing as its switch opened
+------------------------------------------
+
+The fall stage first opened its sampling switch on a slow edge (an l=1 inverter), meant to let
+the OTA take back the switch's charge. While the switch's resistance grew, the held node H sat
+behind it as a second pole in the unity-gain loop, the loop rang, and H was left wherever the
+ringing stood when the switch went off: 59 mV below the high node on one trial at sf_hot, so
+that a canary two LSB below failure was never flagged.
+Fix: S falls in about a nanosecond, so the loop has no time to ring, and the switch's charge is
+a fixed few millivolts.
+
+Sample edge and flags kicking the canary through the fall stage
+---------------------------------------------------------------
+
+With the fast edge, S coupled 6.9 fF into the fall stage's output O2S and the level stage's output
+6.4 fF, from tracks that the channel packed side by side. O2S dropped from 0.34 to 0.10 V as S
+fell, its tail followed by 0.2 V, and through the input device's gate capacitance the canary's
+high node dropped 23 mV. Later flag edges kicked it again by 7 to 30 mV, so trials one and two
+LSB above failure were flagged at tt and sf_hot.
+Fix: O2S carries a 35 fF capacitor, and H, O2S, the fall stage's tail and S keep free tracks
+beside them. S now couples 2.6 fF into O2S, and the high node no longer moves at the edge.
+
+A settling canary read as a fall
+--------------------------------
+
+With a threshold of a few millivolts, the fall stage flagged trials one and two LSB above failure
+at tt and sf_hot. Near its failure a holding canary still sags toward its equilibrium after the
+sample, by 18 mV at tt and 21 mV at sf_hot between 2.5 and 8 us of HOLD one LSB above failure,
+while one LSB below it falls 36 and 32 mV (nominal extracted die, load settled, rail stepped down
+80 mV in RESET).
+Fix: a device with its gate on S and both ends on H lowers H by its channel charge as S falls,
+which sets the threshold near 17 mV. One LSB above failure at sf_hot is still flagged late (8.8
+us), which costs one step of margin there.
