@@ -51,30 +51,49 @@ def figure(point, name):
     return "missing" if point["status"] == "finished" else point["status"]
 
 
+def points_of(base, corner):
+    """{(temp, vdd): run folder} of one corner's runs of a bench."""
+    found = {}
+    if base.is_dir():
+        for folder in base.iterdir():
+            match = POINT.match(folder.name)
+            if not folder.is_dir() or not match or match["corner"] != corner:
+                continue
+            values = {match["first"]: float(match["a"]), match["second"]: float(match["b"])}
+            if set(values) != {"temp", "vdd"}:
+                raise GridError(f"{folder} names no temp and vdd")
+            found[(values["temp"], values["vdd"])] = folder
+    return found
+
+
 def collect(root, corners=CORNERS, temps=TEMPS, vdds=VDDS):
-    """Every point of the grid, with its figures or the reason it has none."""
+    """Every point of the grid, with its figures or the reason it has none.
+
+    The static sweeps come from the canary bench (root/CORNER) and the decision trials from the
+    canary_trial bench (root/CORNER_trial), whose figures take precedence where both print one.
+    A point without a trial run keeps its static figures and reads its decisions as missing.
+    """
     points = []
     for corner in corners:
-        base = root / corner / "spec" / "canary"
-        found = {}
-        if base.is_dir():
-            for folder in base.iterdir():
-                match = POINT.match(folder.name)
-                if not folder.is_dir() or not match or match["corner"] != corner:
-                    continue
-                values = {match["first"]: float(match["a"]), match["second"]: float(match["b"])}
-                if set(values) != {"temp", "vdd"}:
-                    raise GridError(f"{folder} names no temp and vdd")
-                found[(values["temp"], values["vdd"])] = folder
-        log = root / f"{corner}.log"
-        signoff_log = log.read_text(errors="replace") if log.is_file() else ""
+        runs = []
+        for folder_name, bench in ((corner, "canary"), (f"{corner}_trial", "canary_trial")):
+            log = root / f"{folder_name}.log"
+            runs.append((points_of(root / folder_name / "spec" / bench, corner),
+                         log.read_text(errors="replace") if log.is_file() else ""))
         for temp in temps:
             for vdd in vdds:
-                folder = next((path for (t, v), path in found.items()
-                               if abs(t - temp) < 1e-6 and abs(v - vdd) < 1e-6), None)
-                figures, status = read_point(folder, signoff_log) if folder else ({}, "not run")
+                figures, status, first = {}, None, None
+                for found, signoff_log in runs:
+                    folder = next((path for (t, v), path in found.items()
+                                   if abs(t - temp) < 1e-6 and abs(v - vdd) < 1e-6), None)
+                    values, run_status = read_point(folder, signoff_log) if folder else ({}, "not run")
+                    figures.update(values)
+                    # the static run sets the status, and a trial run that exists but did not finish overrides it
+                    if status is None or (folder and run_status != "finished"):
+                        status = run_status
+                    first = first or folder
                 points.append({"corner": corner, "process": corner.split("_")[0], "temp": temp, "vdd": vdd,
-                               "folder": folder, "figures": figures, "status": status})
+                               "folder": first, "figures": figures, "status": status})
     return points
 
 

@@ -78,3 +78,16 @@ def test_decision_without_failure_is_missing(tmp_path):
     assert late(point, 8.0) is None
     summary = [re.split(r"\s{2,}", line) for line in report([point], 8.0).splitlines() if line.startswith("tt  ")][0]
     assert summary[4] == "missing" and summary[8] == "missing"
+
+
+def test_trial_figures_join_the_static_ones(tmp_path):
+    static = tmp_path / "tt" / "spec" / "canary" / "tt_temp_27_vdd_1.62"
+    static.mkdir(parents=True)
+    (static / "run.log").write_text("vfail_mv_code8 = 380\nstep_min_mv = 17\n")
+    trial = tmp_path / "tt_trial" / "spec" / "canary_trial" / "tt_temp_27_vdd_1.62"
+    trial.mkdir(parents=True)
+    (trial / "run.log").write_text("vfail_mv_code8 = 382\ndecision_2lsb_us = 5.5\n")
+    point = collect(tmp_path, ["tt"], [27.0], [1.62])[0]
+    assert point["figures"]["decision_2lsb_us"] == 5.5
+    assert point["figures"]["vfail_mv_code8"] == 382
+    assert point["figures"]["step_min_mv"] == 17
