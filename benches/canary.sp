@@ -7,9 +7,10 @@ canary set: failure voltage over the trim codes
 .include spice/comparator.spice
 .include spice/sample_timer.spice
 .include spice/canary_set.spice
-* No node shunt: with the fall stage's held node, a shunt of 10 fS put the first point of the
-* static sweeps at sf_hot on the canary's saddle, so that no code had a failure voltage.
-.option gmin=1e-18 abstol=1e-17
+* A shunt of 10 fS on every node lets Newton converge at each point of the static sweeps. Without
+* it every point at ff_hot went through gmin stepping, which left the canaries on their metastable
+* point (canary_map.rst). It carries 3 fA at 0.3 V, 0.3 % of the load at ss_cold.
+.option gmin=1e-18 abstol=1e-17 rshunt=1e14
 
 .param b0=0 b1=0 b2=0 b3=1
 
@@ -86,10 +87,12 @@ let vdd_v = v(vdd)
 let half_v = vdd_v / 2
 set vddv = "$&vdd_v"
 set half = "$&half_v"
+* HOLDB feeds only the sample timer and stays high in the DC sweeps: S then stays high, so each
+* fall stage's held node follows its high node instead of floating, and the sweeps find the
+* level stage's static flag. The fall stage's decision belongs to the canary_trial bench.
 alter VRST dc = 0
 alter VRSTB dc = $vddv
 alter VHOLD dc = $vddv
-alter VHOLDB dc = 0
 
 * failure voltage of every code: VRAIL swept down in HOLD until the first comparator flags.
 * A coarse sweep from 35 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
@@ -250,7 +253,6 @@ foreach code 0 15
   alter VRST dc = 0
   alter VRSTB dc = $vddv
   alter VHOLD dc = $vddv
-  alter VHOLDB dc = 0
   set top = 0.95
   set stop = 0.1
   set window = 0

@@ -9,9 +9,10 @@ canary set: decision in the search's conditions at code 8, and reset recovery
 .include spice/canary_set.spice
 .include spice/rail_dac.spice
 .include spice/ldo.spice
-* No node shunt: with the fall stage's held node, a shunt of 10 fS put the first point of the
-* static sweeps at sf_hot on the canary's saddle, so that no code had a failure voltage.
-.option gmin=1e-18 abstol=1e-17
+* A shunt of 10 fS on every node lets Newton converge at each point of the static sweeps. Without
+* it every point at ff_hot went through gmin stepping, which left the canaries on their metastable
+* point (canary_map.rst). It carries 3 fA at 0.3 V, 0.3 % of the load at ss_cold.
+.option gmin=1e-18 abstol=1e-17 rshunt=1e14
 
 .param b0=0 b1=0 b2=0 b3=1
 * rail codes of a search trial: the trial before it, the trial and the one after it
@@ -166,7 +167,8 @@ set half = "$&half_v"
 alter VRST dc = 0
 alter VRSTB dc = $vddv
 alter VHOLD dc = $vddv
-alter VHOLDB dc = 0
+* HOLDB, which feeds only the sample timer, stays high in the DC sweep, so that each fall stage's
+* held node follows its high node and the sweep finds the level stage's static flag
 
 * failure voltage of every code: VRAIL swept down in HOLD until the first comparator flags.
 * A coarse sweep from 35 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
@@ -410,8 +412,9 @@ if $lo > 0
   end
   let written = wmin / rail_written
   echo "reset_written_fraction = $&written"
-  set recovers = 0
+* the reset is judged only after a flagged trial; without a flag it stays missing
   if first_end > $half
+    set recovers = 0
     if second_end < 0.1
       if second_end > -0.5
         if written > 0.8

@@ -143,8 +143,10 @@ def canary_deck(header, cells, vdd, vref):
     lines = [
         "model bench: canary set over the trim codes, and its decision at the reference trim",
         header, cells,
-        "* KLU lost the flag of the low codes at ss_cold and ran several times slower there",
-        ".option gmin=1e-18 abstol=1e-17",
+        "* KLU lost the flag of the low codes at ss_cold and ran several times slower there.",
+        "* A 10 fS shunt on every node lets Newton converge at each point of the static sweeps, as",
+        "* in the canary bench; without it every point at ff_hot went through gmin stepping.",
+        ".option gmin=1e-18 abstol=1e-17 rshunt=1e14",
         f".param {trial_params}",
         ".param tb0=0 tb1=0 tb2=0 tb3=0 den=1",
         f".param load_rail={LOAD_RAIL}",
@@ -361,9 +363,13 @@ def canary_deck(header, cells, vdd, vref):
         ]
         if index == FALL_TRIAL:
             lines.append(f"  alterparam vt{SLOTS - 1} = $&level")
+    # From the operating point, not from 0 V: the load gate then stands where the search finds it,
+    # since the replica branch is on in sleep. From 0 V the replica pull-ups start fully on and
+    # the load gate overshoots, so the first trials ran on a load some times too strong (R24);
+    # at ss_cold that flagged a trial 10 mV above the failure, where the search flags none.
     lines += [
         "  reset",
-        f"  tran 5n {SLOTS * (TRIAL_RESET + TRIAL_HOLD):.9g} 0 50n uic",
+        f"  tran 5n {SLOTS * (TRIAL_RESET + TRIAL_HOLD):.9g} 0 50n",
     ]
     start = 0.0
     for index in range(len(TRIAL_OFFSETS)):

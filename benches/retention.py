@@ -81,6 +81,8 @@ TRIALS = 6
 
 # canary failure voltage at trim code 15, bisected over the test rail to 2 mV
 CODE15 = 15
+# processes on which the bench bisects code 15's failure at 27 C
+REACH_PROCESSES = ("fs",)
 FAILURE_LOW = 0.30
 FAILURE_HIGH = 0.80
 FAILURE_STEPS = 8
@@ -702,7 +704,11 @@ def main():
         target = target_rail(worst_27.vret)
         trim, reached, tried = trim_search(spice, target, vdd)
         lap("trim")
-        vfail_code15 = failure_voltage(spice, CODE15, vdd)
+        # The top code's reach matters on the fs process, whose array's worst cell lies highest
+        # (R27); the bisection costs about four CPU minutes, so the other processes skip it.
+        vfail_code15 = None
+        if os.environ.get("SIGNOFF_PROCESS", "") in REACH_PROCESSES:
+            vfail_code15 = failure_voltage(spice, CODE15, vdd)
         lap("code15")
         print(f"vret_max_27_mv = {worst_27.vret * 1e3:.2f}")
         print(f"worst_cell_27 = {worst_27.cell}")
@@ -710,10 +716,14 @@ def main():
         print(f"trim = {trim}")
         print(f"trim_reached = {int(reached)}")
         print(f"trim_codes_tried = {' '.join(str(code) for code in tried)}")
-        if vfail_code15 is None:
-            print(f"retention: code {CODE15} does not fail between {FAILURE_LOW} and {FAILURE_HIGH} V", file=sys.stderr)
-        else:
-            print(f"vfail_code15_27c_mv = {vfail_code15 * 1e3:.1f}")
+        if os.environ.get("SIGNOFF_PROCESS", "") in REACH_PROCESSES:
+            if vfail_code15 is None:
+                print(f"retention: code {CODE15} does not fail between {FAILURE_LOW} and {FAILURE_HIGH} V",
+                      file=sys.stderr)
+            else:
+                print(f"vfail_code15_27c_mv = {vfail_code15 * 1e3:.1f}")
+                # how far code 15 reaches above this die's worst cell, both at 27 C (R27 asks 70 mV)
+                print(f"code15_reach_mv = {(vfail_code15 - worst_27.vret) * 1e3:.1f}")
 
         # calibrate, hold and read back at the corner
         figures = sequence(spice, periphery, vdd, temp, trim, work)

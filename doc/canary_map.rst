@@ -1,16 +1,128 @@
 Canary map
 ==========
 
-The canary set in the repository is the third attempt. It keeps the replica pull-up load of the
-second attempt, widens the trim to reach both ends of the window, and flags a sagging canary
-earlier. It is described first, followed by the records of the first cut and the second attempt.
-Every figure on this page is a schematic figure, except in the three sections on the drawn set
-(the static sweeps, the decision budget and the grid of the range), which hold extracted-layout
-figures. The set has since been drawn, and its extracted storage nodes carry about 6 fF of wiring,
-which slows the decisions (``canary_layout.rst``).
+The canary set in the repository is the fourth attempt. It keeps the canaries, the replica
+pull-up load and the trim of the third attempt, and gives each comparator a second stage that
+flags a canary whose high node keeps falling after the RESET kick, so that a canary two LSB below
+failure is flagged within HOLD at tt and sf_hot. The fourth attempt is described first. The
+records of the third attempt follow (its design, map, drift, mismatch, the decision budget that
+led to the fourth attempt, and its grid of the range), then those of the first cut and the
+second attempt. Each table names its run and says whether its figures are schematic or
+extracted-layout figures.
+
+Fourth attempt: a comparator that flags a fall
+----------------------------------------------
+
+Why
+~~~
+
+The decision budget of the third attempt (below, "Decision budget of the drawn set") did not
+close at tt and sf_hot: a canary two LSB below failure needed 8.5 to 14 us on the nominal load
+and 12 to 18 us on the weakest canary, against the 8 us by which FLIP must see a flag. The level
+comparator needs the high node to fall from the rail less the RESET kick to its fixed threshold,
+88 to 107 mV at tt, while the load moves the node by only I/C = 0.170 nA / 16.4 fF, about 10
+mV/us. R31 of the design review shows that the load, the kick, the threshold and the spare
+cycles at their limits barely open that window, and names the first candidate: a threshold that
+moves with the canary. That was taken.
 
 Design
-------
+~~~~~~
+
+Each comparator keeps its level stage (the twelve-to-one mirror that flags a high node less than
+150 to 195 mV above the low node) and gains a fall stage, whose flag is ORed with it
+(``spice/comparator.spice``):
+
+- An OTA with the same 0.42/0.3 input device on the high node drives a held node H in unity
+  feedback while the sample line S is high. H carries a 130 fF PMOS capacitor, so the switch's
+  charge and leakage move it by a few millivolts.
+- ``spice/sample_timer.spice`` holds S high through RESET and for a set time into HOLD: a copy of
+  the bias current charges a 2/2 NMOS gate from the HOLDB edge through an l=8 PMOS, and three
+  inverters, the last one fast, drop S in about a nanosecond. S falls about 1.0 us into HOLD at
+  ss_cold, 1.4 us at tt and sf_hot, 1.8 us at ff_hot and 2.4 us at fs_hot (model bench's
+  ``canary_sample_us``, extracted set), after the kick and before the load has moved the node
+  far.
+- A second OTA compares the first one's output with H, with two diode units against one so that
+  an unchanged canary reads hold. A device with its gate on S and both ends on H lowers H by its
+  channel charge as S falls, which sets the threshold near 17 mV: a canary near its failure that
+  still sags slowly toward its equilibrium reads hold, and a failing one is flagged once it has
+  fallen about 17 mV further.
+- The replica branch of the load bias (``spice/canary_bias.spice``) stays on in sleep, so that
+  the load gate stands at its operating point when a search starts (R24, ``failures.rst``). It
+  costs 0.2 uA of standby current.
+- The VCTRL string's taps reach 0.43 V (0.394 V before), with wider steps at the lowest codes and
+  the same resistors in the same order, which lifts code 15 by 20 to 23 mV (R27).
+
+The fall stage needs only a fall of about 17 mV after S falls, so the time two LSB below failure
+is about (kick recovery + 17 mV) x C / I_net instead of 90 to 110 mV x C / I_load. Above the
+failure the node climbs back toward the rail and never meets the rule.
+
+Steps
+~~~~~
+
+Each step ran the set drawn and extracted, the nominal die, settled bias, the rail stepped down
+80 mV in RESET, in plain ngspice decks. Four of them failed and are in ``failures.rst``:
+
+- A sampling switch opened on a slow edge let the loop ring, and H was left 59 mV below the node
+  on one sf_hot trial ("Sampling loop ringing as its switch opened"). S now falls in about 1 ns.
+- S coupled 6.9 fF into the first OTA's output and kicked the canary's high node by 23 mV, so
+  trials one and two LSB above failure were flagged ("Sample edge and flags kicking the canary
+  through the fall stage"). The output carries 35 fF, and H, the output, the tail and S keep
+  free tracks; S now couples 2.6 fF.
+- With a threshold of a few millivolts a holding canary's own sag (18 mV at tt and 21 mV at
+  sf_hot between 2.5 and 8 us of HOLD one LSB above failure) was read as a fall ("A settling
+  canary read as a fall"). The device on H sets the threshold near 17 mV.
+- Storage tracks above the row moved VLOAD beside RST, and each RESET release turned the loads
+  nearly off ("Storage tracks that moved the load gate beside RST").
+
+With all of them in, the nominal extracted die at tt flagged one and two LSB below failure after
+5.39 and 4.85 us, at sf_hot after 5.79 and 6.36 us, at ff_hot after 0.71 and 0.59 us and at
+fs_hot after 0.41 us (level stage), and held every trial 10 to 30 mV above failure except one at
+sf_hot 10 mV above, flagged after 8.84 us, which costs one step of margin there. ss_cold gave no
+flag, as before (the load there is about 1 pA).
+
+Map at the corners
+~~~~~~~~~~~~~~~~~~
+
+Static failures come from the canary bench (``signoff sim signoff/avertbitloss.toml canary
+--corner C``), the decisions from the canary_trial bench (``signoff sim signoff/canary_set.toml
+canary_trial --corner C``), both on the extracted set, the nominal die, with the bias and VCTRL
+string from their schematics. The canary_trial bench runs each trial as the search does: idle
+start, CAL and the LDO raised at the code that a search tries before it, then the rail stepped
+to the trial's code through the rail DAC and the LDO, RESET and HOLD through the interface's kit
+cells. Decision times run from the HOLD line's rise to the last rise of any flag before FLIP, at
+trim code 8. "load" is the weakest canary's load 4 us into HOLD.
+
+=========  =========  =========  =========  =========  ========  ======  ==========  ==========  ========  =====
+corner     code 0 at  code 0 at  code 15    code 15    steps     code 8  decision    decision    load      reset
+           27 C (mV)  corner     at 27 C    at corner  (mV)      (mV)    1 LSB (us)  2 LSB (us)  (nA)
+=========  =========  =========  =========  =========  ========  ======  ==========  ==========  ========  =====
+tt         217        217        542        542        17 to 23  382     6.30        5.50        0.160     yes
+ss_cold    194        184        527        532        22 to 24  369     no flag     no flag     0.0052    -
+ff_hot     253        265        563        554        10 to 23  398     0.89        0.64        8.84      yes
+sf_hot     219        232        560        553        16 to 23  393     7.00        5.80        0.106     yes
+fs_hot     221        242        523        517        8 to 23   359     0.47        0.37        12.4      yes
+=========  =========  =========  =========  =========  ========  ======  ==========  ==========  ========  =====
+
+The rows of ``signoff/canary_set.toml`` hold two LSB within 8 us at tt and sf_hot
+(``canary_decision_2lsb``: 5.50 and 5.80 us) and one LSB within 6 us at ff_hot and fs_hot
+(``canary_decision``: 0.89 and 0.47 us). One LSB below failure at tt and sf_hot (6.30 and 7.00
+us) is still flagged within HOLD. "reset" means that the trial after the flagged one LSB trial,
+at the code a search tries next, reads hold, and that every canary is written back to at least
+0.8 of the rail; at ss_cold no trial flags, so it is not judged there.
+
+Against the third attempt (same benches then, canary_trial's figures at the first search
+conditions: 7.1 us two LSB below at tt, no flag in the sequence), the steps and code 0 are
+unchanged within 1 mV at code 0, and code 15 moved up by 20 to 23 mV with the string. The set
+is 33,614 um2 (13,166 before), most of it in the fall stages and their capacitors
+(``canary_layout.rst``). The static bench's sweeps keep HOLDB high, so that S stays high and each
+held node follows its high node: with HOLDB low, H floats in DC, and the sf_hot sweep of code 0
+ran into gmin stepping and stalled.
+
+Third attempt
+-------------
+
+Design
+~~~~~~
 
 Each canary is the array cell (copied device for device from ``sram_cell``) with a header of four
 pull-up units (0.42/0.15 pfet) between VRAIL and its own supply VVDD, gate at VCTRL. In HOLD a
@@ -48,7 +160,7 @@ string is switched off with VCTRL parked at VDD, as before. The canaries, replic
 cell's three device sizes and one 0.42/1 nfet unit for the loads and their diode.
 
 Map at the corners
-------------------
+~~~~~~~~~~~~~~~~~~
 
 The figures come from the canary bench, ``signoff sim signoff/avertbitloss.toml canary --corner C
 --out build/c3/f_C -j 1`` at each corner (schematic, no mismatch). The bench finds each code's
@@ -78,7 +190,7 @@ restore it in time. The trial 20 mV above failure still holds there, but a trial
 was not run, so at ss_cold a flag may come one step early as well as late.
 
 Drift against the array
------------------------
+~~~~~~~~~~~~~~~~~~~~~~~
 
 The failure voltage at the corner minus the one at 27 C, per code, from the bench run at the
 corner and the same deck at 27 C (``ngspice -b run.sp`` in a copy of the corner's run folder,
@@ -105,7 +217,7 @@ canary the same way on both, so shifting the canary's temperature drift helps on
 other.
 
 Mismatch
---------
+~~~~~~~~
 
 ``python3 scripts/canary_map.py C --only-mismatch --out build/c3/mmf`` (``make canary-map`` runs
 the same script at every corner, adding the single-canary map) sweeps codes 0 and 15 of the whole
@@ -138,7 +250,7 @@ process, since the draws follow netlist order. Code 15 of the set reaches 514 to
 against the target of about 540 mV, and the nominal fs figure is 501 mV.
 
 Where the rules are not met
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - Reach of code 0 with mismatch: 349 mV on ff and 314 mV on fs for seed 3, against 0.31 V. A
   lower fixed Vsg moves every code down together. In the second step of this attempt, 0.14 V
@@ -164,7 +276,7 @@ The plot shows the failure voltage of the set against trim code at every corner,
 runs above (``python3 scripts/canary_map.py --plot build/c3/f_*/spec/canary/*/run.log``).
 
 Static sweeps that lost the written state
------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 On the grid of the range (R37 of the design review) the canary bench found no failure at tt,
 70 C, 1.62 V, and at sf, 0 C, 1.62 V it ran for over 20 minutes. A sweep of code 0 from 0.95 V
@@ -188,7 +300,7 @@ Over the grid below, the first point of some sweeps still goes through gmin step
 point of the grid keeps its written state.
 
 Decision budget of the drawn set
---------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 This section works the decision budget of the plan's canary section on the set as drawn. Every
 figure in it is an extracted-layout figure. They come from plain ngspice decks in
@@ -286,7 +398,7 @@ failure 7.14 us into HOLD at tt (``build/grid/ab``), where the first canary of t
 flags after 7.0 us.
 
 Grid of the range
------------------
+~~~~~~~~~~~~~~~~~
 
 These are the canary bench's figures at the 30 points of rule 3: each process at 0, 27 and 70 C and
 at 1.62 and 1.98 V, on the corner of its own process, from ``make canary-grid``

@@ -232,7 +232,8 @@ findings R15 to R22.
      - A 0 V source between VARRAY and the array's supply pin measures the cells alone.
      - leak_ratio printed at every corner.
 
-The model findings of the later review are taken in with the real-number model.
+The review after the corners were closed (R23 to R30) and the reading of its revision (R31 to
+R37) follow. Rows whose run does not exist yet say "later" and stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -243,20 +244,121 @@ The model findings of the later review are taken in with the real-number model.
      - Severity
      - Fix, or reason for none
      - Covered by
+   * - R23
+     - No tt, ss_cold or sf_hot die was flagged in the search, so each stored code 1 and the tt
+       dice sat 2.7 to 16 mV above their worst cells. The load gave at most 8 to 10 mV/us of fall
+       against the 70 to 150 mV that the comparator needed after the RESET kick.
+     - serious
+     - The decision budget worked on the drawn set (``canary_map.rst``, "Decision budget of the
+       drawn set"), then the fourth attempt: a fall stage in each comparator flags a fall of about
+       17 mV from the level sampled when S falls, 1.0 to 2.4 us into HOLD (``canary_map.rst``,
+       "Fourth attempt").
+     - canary_decision_2lsb at tt and sf_hot on ``signoff/canary_set.toml`` (canary_trial
+       bench, search's conditions, extracted set); each retention sample's trial flags
+       (``trialN_flag``), and rail_margin at tt.
+   * - R24
+     - The canary bench flagged its tt dice 3.6 to 7.3 us into HOLD two LSB below failure, while
+       the sequence's tt sample 1 was not flagged 55 to 65 mV below.
+     - serious
+     - Cause: the load gate VLOAD, fed by the replica current alone, stood five to ten times too
+       strong in the bench and still charging from 0 V in the search (``failures.rst``, "Canary
+       bench faster than the search"). The replica branch now stays on in sleep, and the decision
+       trials moved to the canary_trial bench, which drives the rail through the rail DAC and the
+       LDO and RESET and HOLD through the interface cells from an idle start.
+     - canary_trial bench at every corner (``load_min_na``); the retention bench's
+       ``trialN_flag`` and ``trialN_flag_us`` on every sample.
+   * - R25
+     - ff_hot sample 2 lost one bit while act_sw lifted VARRAY from 0.41 to 1.98 V in under a
+       nanosecond.
+     - serious
+     - A two-step wake, a small PMOS first and act_sw a cycle or two later. Not built yet.
+     - Later: ``errors_wake`` on every sample (pending row ``wake_two_step``).
+   * - R26
+     - tt sample 2 read 6 of 512 bits wrong with bypass and an abstol of 1e-12 A, none without
+       them, on the same rail and code.
+     - serious
+     - Errors placed in their phase from each cell's own nodes, and the read strobe on a forced
+       time point. Not built yet; the same path dependence was seen again on tt sample 2 at trim
+       code 9 (``failures.rst``).
+     - Later: ``errors_write`` to ``errors_read`` and one die under both option sets (pending
+       row ``errors_by_phase``).
+   * - R27
+     - fs_hot samples 1 and 3, worst cells 526 and 515 mV at 70 C, were trimmed to code 15 and
+       held below their worst cells.
+     - serious
+     - The VCTRL string's taps now reach 0.43 V and its lowest steps are wider, which lifts code
+       15 by 20 to 23 mV. Code 15 still falls short of an fs die's worst cell plus 70 mV
+       (``canary_map.rst``, "Reach of the top code").
+     - ``vfail_code15_27c_mv`` in the canary bench and the retention bench; rail_margin at
+       fs_hot. Unmet: pending row ``canary_reach``.
+   * - R28
+     - CI took 3,950 s and 456 CPU minutes on 8 cores, 401 of them in 16 retention runs.
+     - serious
+     - Fewer devices a time point, cheaper options once reads are robust, fewer calibration
+       points. Not built yet.
+     - ``.ci/run`` prints each bench's CPU minutes; pending row ``retention_time``.
    * - R29
      - The model at tt. A canary model that flags every trial below the static failure stores a
        code near the failure, while the transistors store code 1 because no flag arrives.
      - serious
-     - The model's canary flags a trial only when its high node, released at the rail less the
-       RESET kick, falls at (I_load - I_header) / C to the comparator's level within HOLD, with
-       the load, capacitance, kick, flag level and header slope taken from the model bench's
-       block runs at the corner (``model.rst``). The static canary would be 6 to 9 LSB off at tt,
-       ss_cold and sf_hot.
-     - model_agreement at every corner: 0 LSB at all five in the model bench's runs.
+     - The model's canary carries both comparator stages: the level stage's flag after a fall at
+       (I_load - I_header) / C from the rail less the RESET kick, and the fall stage's flag after
+       ``canary_fall_mv`` below the level at ``canary_sample_us``, each parameter from the model
+       bench's block runs at the corner (``model.rst``).
+     - model_agreement at every corner.
+   * - R30
+     - At ss_cold and sf_hot no trial was flagged and rail_margin was met by the floor code.
+     - minor
+     - None in the circuit at ss_cold (R19): the load there is about 1 pA. At sf_hot the fall
+       stage now flags (R23). The datasheet says that at the slow cold corner the rail is the
+       floor code.
+     - The datasheet's corner notes; the 30-sample record at tt (``retention_30.rst``).
+   * - R31
+     - With every lever of the budget at its limit, the weakest tt canary gives 74 to 131 mV of
+       fall against 100 mV.
+     - serious
+     - The plan's first candidate was taken: a threshold that moves with the canary, a fall of
+       about 17 mV from the level sampled after the kick (``canary_map.rst``, "Fourth attempt").
+     - canary_decision_2lsb at tt and sf_hot; the trial flags of every retention sample.
+   * - R32
+     - The 12-minute retention run cannot be reached with the listed levers.
+     - serious
+     - 15 CPU minutes a retention run and about 385 for CI, faults priced per corner run. Not
+       reached yet.
+     - ``.ci/run`` prints each bench's CPU minutes; pending row ``retention_time``.
    * - R33
      - The nominal die at its own trim fails below code 1 at most corners, so every model agrees
        with the transistors trivially.
      - serious
      - The reference is the transistor search of the nominal die without the array at trim code
-       9, where the canary fails at 362 to 401 mV.
+       9, where the canary fails at 382 to 417 mV.
      - model_agreement at every corner.
+   * - R34
+     - Six more HOLD cycles or a two-step wake would cut the first hold below 20 us or put a read
+       before array_ok.
+     - minor
+     - HOLD kept at nine cycles: the fall stage decides within it, so the search and the
+       timeline did not grow. The printed intervals come with the two-step wake.
+     - Later: the retention bench's printed intervals (pending row ``wake_two_step``).
+   * - R35
+     - At one process, 0 C and 1.62 V, no flag came within HOLD and the search walked below the
+       array (227 of 512 bits lost).
+     - serious
+     - The grid of rule 3 as a make target (``make canary-grid``), with the canary_trial bench at
+       each point (``canary_map.rst``, "Grid of the range").
+     - ``make canary-grid``; late points in ``signoff/pending`` (``canary_grid``).
+   * - R36
+     - VARRAY dipped 35 to 38 mV below the held rail after hold_sw closed, before the window of
+       the lowest-VARRAY figure opened.
+     - serious
+     - The window opens at the switch-over, and the switch-over is designed not to dip. Not built
+       yet.
+     - Later: a row of the project's own on the lowest VARRAY from hold_sw's closing (pending row
+       ``hold_switch_dip``).
+   * - R37
+     - The canary bench gave no figure at tt, 70 C, 1.62 V and stalled at sf, 0 C, 1.62 V.
+     - serious
+     - The bench lost the written state in gmin stepping (``canary_map.rst``, "Static sweeps that
+       lost the written state"). With the fall stage, the static sweeps keep HOLDB high so that
+       each held node follows its high node, and need no node shunt.
+     - ``make canary-grid`` giving every figure at all 30 points.

@@ -480,3 +480,47 @@ while one LSB below it falls 36 and 32 mV (nominal extracted die, load settled, 
 Fix: a device with its gate on S and both ends on H lowers H by its channel charge as S falls,
 which sets the threshold near 17 mV. One LSB above failure at sf_hot is still flagged late (8.8
 us), which costs one step of margin there.
+
+Static sweeps with the fall stage
+---------------------------------
+
+The canary bench's static sweeps first ran with HOLDB low, as in the search, and without the
+node shunt. With HOLDB low, S is low in DC and each fall stage's held node H is joined to nothing
+but gates and an open switch. At sf_hot the sweep of code 0 then sat in gmin stepping for over
+12 minutes. With HOLDB high and no shunt, every point of the ff_hot sweeps went through gmin
+stepping (172 in the sweep of code 0 alone), which left the six canaries on their metastable
+point (508 mV on a 0.95 V rail), so no code had a failure voltage.
+Fix: HOLDB stays high in the static sweeps, so S is high and H follows its node through the
+first OTA, and the 10 fS node shunt is back. The ff_hot sweep of code 0 then needs no gmin
+stepping and fails at 265 mV (264 mV for the third attempt). tt and sf_hot give the same failure
+at every code with and without the shunt (``signoff sim`` canary bench, extracted set). Each
+corner's static run takes 2 to 4 minutes.
+
+Model trials on an overshooting load gate
+-----------------------------------------
+
+The model bench's canary deck ran its five decision trials from 0 V (``uic``). The replica
+pull-ups then start fully on and the load gate overshoots, the same start that made the canary
+bench faster than the search (R24). At ss_cold, where the static load is 1.6 pA, the trials 10 mV
+above and 10 mV below the failure at trim code 9 flagged after 4.65 and 7.69 us, while the
+transistor search flagged no trial. The model took those flags and stored code 6, against code
+1 for the transistors (5 LSB).
+Fix: the trials start from the operating point, where the load gate stands as the search finds
+it. At ss_cold no trial flags within 14 us, and the model stores code 1 as the transistors do.
+
+Cells flipped at wake from a calibrated rail
+--------------------------------------------
+
+With the fall stage, the tt dice are flagged in the search and held at 358 to 395 mV, 53 to 89
+mV above their worst cells. Sample 2 (trim 8, code 4, 357.9 mV held) then read 59 of 256 bits
+wrong in the first read and 62 in the second, and sample 3 (trim 7, code 10, 389.4 mV) 31 in the
+first; sample 1 (code 9, 394.7 mV) read every bit. A plain copy of the retention bench with every
+cell's Q node saved (same dice, same options) read the same 121 and 31 bits wrong. Every wrong
+bit's cell flipped at a wake edge, at 99.505 us or 135.505 us, while act_sw lifted VARRAY from
+the held rail to 1.8 V in about a nanosecond (0.359 to 1.05 to 1.51 V in two steps of 0.24 ns),
+and no cell left its state in the write, the hold or the read. The lowest VARRAY in the holds was
+317.3 mV on sample 2 and 352.8 mV on sample 3, at the switch-over (R36), above both worst cells.
+The nominal die held at code 1 (313.5 mV) read every bit, as did every tt die held at code 1
+before. Whether the circuit or the integration flips these cells was not settled: no run with
+a finer step or another method across the edge was made.
+Fix: none yet. This is the hard wake of R25, whose fix is the two-step wake.

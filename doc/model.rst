@@ -16,7 +16,8 @@ block             model
 ================  ==================================================================================
 vctrl_dac         VCTRL is the table entry of the trim code while ``cal_en`` is high, VDD otherwise
 canary_set        static failure voltage interpolated in the (VCTRL, failure) table of the 16 codes,
-                  and a high node that decides each trial in HOLD (below)
+                  and a high node that decides each trial in HOLD through two comparator stages
+                  (below)
 rail_dac          VSET is the table entry of the rail code
 ldo               VRAIL settles first-order toward gain x VSET + offset - Rout x I_load, with the
                   calibration time constant while ``cal_en`` is high and the sleep one otherwise
@@ -27,10 +28,19 @@ array leakage     current against VARRAY, interpolated in log current between th
 The canary carries its decision, not only its static failure. At the RESET release its high node
 starts ``canary_kick_mv`` below the rail. In HOLD, below the static failure, it falls at
 (I_load - I_header) / C with I_header = I_load x exp((VRAIL - Vfail) / ``canary_slope_mv``), and
-at or above the failure it climbs back to the rail. It flags once the node is less than
-``canary_flag_mv`` above 0 V, and stays flagged until the next RESET. A model that flagged every
-trial below the static failure would store a code near that failure at tt and sf_hot, where the
-transistors store code 1 because no flag arrives within HOLD.
+at or above the failure it climbs back to the rail. A flag stays until the next RESET.
+
+Each comparator has two stages whose flags are ORed, and the model has both rules:
+
+- The level stage flags once the node is less than ``canary_flag_mv`` above 0 V.
+- The fall stage takes the node's level when S falls, ``canary_sample_us`` after the RESET
+  release, and flags once the node lies more than ``canary_fall_mv`` below that level.
+
+A canary above its failure climbs back and never meets the second rule. One just below it falls
+slowly and meets the second rule within HOLD at tt and sf_hot, long before the first. At ff_hot
+and fs_hot the level stage flags before S falls, and at ss_cold neither stage flags. A model with
+the level stage alone stored code 1 at tt and sf_hot, because no flag arrived within HOLD before
+the fall stage was added.
 
 Parameter runs
 --------------
@@ -45,7 +55,8 @@ deck              what it runs
 ``canary.sp``     canary set with the VCTRL DAC and the bias: failure voltage at each of the 16 trim
                   codes (VRAIL swept down in HOLD to the first flag, 5 mV then 1 mV, as the canary
                   bench does it) and VCTRL at each code; then at trim code 9 the load current, the
-                  comparators' flag level, a header-off fall and five decision trials
+                  comparators' flag level, a header-off fall, five decision trials and a slot
+                  with the high nodes forced down for the fall stage
 ``rail.sp``       rail DAC alone over its 64 codes; LDO alone at 8 VSET levels with the 10 uA bleed,
                   and at 3 levels with the 1 uA bleed with and without 2 uA of extra load; hold_sw
                   carrying 10 uA at 0.40 V
@@ -66,13 +77,26 @@ The canary's decision parameters come from the canary that falls fastest with it
   the high node forced down from 0.45 V.
 - ``canary_kick_mv`` is the high node's drop in the 300 ns after the RESET release, 10 mV above
   the static failure.
+- ``canary_sample_us`` is the time from the RESET release to the set's S node falling through
+  VDD / 2, the mean of the decision trials after the first. The first starts from rest, where the
+  bias has not settled and S falls about 1.4 us later.
+- ``canary_fall_mv`` comes from a sixth slot after the decision trials, in which a switch of
+  1 Ohm ties each high node to a source at the rail of the trial 10 mV below failure. From the
+  RESET release the source falls at 5 mV/us, about the rate of that canary at tt. The figure is
+  the node's fall from its level when S fell to its level when the comparator flagged, so it
+  holds the stage's delay at that rate as well as its threshold. The bench stops if the level
+  stage could have given that flag.
 - ``canary_slope_mv`` is fitted to the decision trials: RESET and 14 us of HOLD at 10 mV above and
   10, 20, 40 and 80 mV below the static failure (not below 0.30 V). The fit takes the slope whose
-  flag times best match the first flag of the six canaries in log time, and counts a trial
-  without a flag against any slope that would flag it within the 14 us
+  flag times, through either rule, best match the first flag of the six canaries in log time,
+  and counts a trial without a flag against any slope that would flag it within the 14 us
   (``avertbitloss/model_params.py``).
 
-When no trial below the failure flags, as at ss_cold and sf_hot, the slope is the smallest that
+In the DC runs HOLDB stays high while HOLD is on. HOLDB feeds only the sample timer, so S stays
+high and each fall stage's held copy follows its node instead of floating, which cut the time of
+the sweeps at tt by about half. The flag level is taken with the six high nodes forced down together.
+
+When no trial below the failure flags, as at ss_cold, the slope is the smallest that
 keeps every trial unflagged for 14 us. It then says only that the canary decides slowly, which
 is all that the search can see.
 
