@@ -121,64 +121,76 @@ Agreement
 ---------
 
 The table gives one run of ``signoff sim signoff/avertbitloss.toml model --corner C`` at each
-corner, nominal die, extracted canary set and schematic blocks elsewhere. Every corner agrees
-exactly. The static column is the code that a canary flagging every trial below its static
-failure would store (lowest code whose static rail reaches the failure at trim code 9), which is
-6 to 9 LSB off at tt, ss_cold and sf_hot.
+corner, nominal die, extracted canary set (the fourth attempt, with the fall stage) and schematic
+blocks elsewhere, five runs at once beside five canary bench runs. The model agrees exactly at
+four corners and stores one code lower at tt. The static column is the code that a canary
+flagging every trial below its static failure would store (lowest code whose static rail reaches
+the failure at trim code 9).
 
 =========  ===========  ==========  =======  ======  ==========  =============  ========
 corner     transistors  model       error    static  code 9      cal cycles     CPU
            code         code        (LSB)    code    failure     (transistors,  (s)
                                                      (mV)        model)
 =========  ===========  ==========  =======  ======  ==========  =============  ========
-tt         1            1           0        9       385         74, 74         144
-ss_cold    1            1           0        7       371         74, 74         188
-ff_hot     10           10          0        10      401         74, 74         193
-sf_hot     1            1           0        10      396         74, 74         161
-fs_hot     6            6           0        6       362         74, 74         163
+tt         11           10          1        11      405         74, 74         501
+ss_cold    1            1           0        9       392         74, 74         468
+ff_hot     12           12          0        12      420         74, 74         548
+sf_hot     11           11          0        12      416         74, 74         494
+fs_hot     8            8           0        8       381         74, 74         372
 =========  ===========  ==========  =======  ======  ==========  =============  ========
 
+With the fall stage the transistor search at trim code 9 is flagged next to the failure at tt
+and sf_hot as well (code 11 against the static code 11 and 12), where the third attempt stored
+code 1. Only ss_cold still stores the floor.
+
 The decision parameters of the same runs, and the flag times of the five trials at trim code 9
-(block run of the canary set, extracted) beside the model's own for the same trials:
+(block run of the canary set, extracted) beside the model's own for the same trials. The first
+trial lies 10 mV above the failure, the others 10, 20, 40 and 80 mV below it:
 
-=========  ======  ======  ======  ======  =======  ===========================  ===========================
-corner     I_load  C       kick    flag    slope    flag time at 10, 20, 40,     model's flag time (us)
-           (nA)    (fF)    (mV)    (mV)    (mV)     80 mV below failure (us)
-=========  ======  ======  ======  ======  =======  ===========================  ===========================
-tt         0.171   10.6    87.8    167     256      none, none, none, 11.6       195, 91, 39, 11.6
-ss_cold    0.0015  0.13    92.2    147     158      none (and 1.3 us 10 mV       168, 80, 35, 14.2
-                                                    above failure)
-ff_hot     9.30    31.0    82.0    192     32.1     1.14, 0.74, 0.49, 0.34       1.47, 0.77, 0.41, 0.17
-sf_hot     0.117   6.5     88.2    187     456      none                         285, 131, 54, 14.1
-fs_hot     13.1    65.8    83.7    195     4.0      0.40, 0.34, 0.30, 0.29       0.40, 0.32, 0.22, 0.11
-                                                    (62 mV, floor 0.30 V)
-=========  ======  ======  ======  ======  =======  ===========================  ===========================
+=========  ======  ======  ======  ======  =======  ======  ======  ===========================  ===========================
+corner     I_load  C       kick    flag    slope    sample  fall    flag time (us)               model's flag time (us)
+           (nA)    (fF)    (mV)    (mV)    (mV)     (us)    (mV)
+=========  ======  ======  ======  ======  =======  ======  ======  ===========================  ===========================
+tt         0.175   14.1    43.9    167     22.2     1.39    26.3    7.70; 6.20, 5.40, 4.75, 4.29  none; 7.21, 4.95, 3.92, 3.56
+ss_cold    0.0016  0.26    11.4    147     239      0.98    24.1    none at any                  none; 92.8, 47.8, 25.4, 14.2
+ff_hot     9.44    19.6    162     192     165      1.75    29.8    none; 1.09, 0.75, 0.60, 0.45  none; 2.01, 0.85, 0.26, 0.00
+sf_hot     0.120   9.1     32.1    187     32.1     1.37    27.1    7.02; 6.88, 6.38, 5.63, 5.16  none; 9.02, 5.79, 4.25, 3.61
+fs_hot     13.3    60.4    216     195     0.1      2.35    29.1    none; 0.50, 0.41, 0.41, 0.40  0.00 for all five
+=========  ======  ======  ======  ======  =======  ======  ======  ===========================  ===========================
 
-"None" means no flag within 14 us of HOLD. The search needs a flag about 8 us into its 9-cycle
-HOLD, so the model and the transistors agree on which trials flag wherever the measured and
-modelled times lie on the same side of that mark. At ss_cold the header-off fall (11.8 mV/us) is
-not set by the 1.5 pA load, so C there is only the ratio that the model uses and not the node's
-capacitance. Note also that at ss_cold a trial 10 mV above the failure flagged 1.3 us into HOLD
-in the block run, where the RESET kick alone takes the node to the comparator. The model cannot
-flag above the failure. In the transistor search no trial flagged at ss_cold, so the miss does
-not show in the stored code. At ff_hot and fs_hot the model flags the far trials early, because
-the comparator's own delay of about 0.3 us is not in the model, but every one of them flags well
-within HOLD in both.
+"None" means no flag within 14 us of HOLD; the search needs a flag about 8 us into its 9-cycle
+HOLD. Three disagreements remain, and none moves the stored code in these runs:
+
+- At tt and sf_hot the block run flags the trial 10 mV above the failure after 7.70 and 7.02 us,
+  a holding canary that still sags after the sample, and the model never flags above the
+  failure. A search that meets such a trial before 8 us stores one code higher than the model.
+- At sf_hot the model flags the trial 10 mV below the failure after 9.0 us, past HOLD, where the
+  transistors flag after 6.9 us.
+- At fs_hot the kick that the fit sees (216 mV in 300 ns) already takes the node below the level
+  stage's flag, so the model flags every trial at once, the one above the failure too. The
+  transistors flag every trial below the failure within 0.5 us and the one above it not at all,
+  so the stored codes agree, but a search at fs_hot whose trials fall one code above the failure
+  would set the model one code low.
+
+The trials start from the operating point (``failures.rst``, "Model trials on an overshooting
+load gate"). At ss_cold the header-off fall is not set by the 1.6 pA load, so C there is only the
+ratio that the model uses and not the node's capacitance.
 
 The static rail spans 302.3 to 932.2 mV at tt (302.1 to 932.0 mV at ss_cold, 302.6 to 932.4 mV
 at fs_hot), and every step lies between 9.997 and 9.999 mV, so ``rail_step_min`` and
 ``rail_step_max`` hold at every corner with the same runs.
 
-Two more points at tt test the decision where flags start to arrive
+Two more points at tt tested the third attempt's decision where flags started to arrive
 (``signoff sim signoff/avertbitloss.toml model --corner tt --at temp=50,70``, same netlists). At
 50 C the transistors store code 6 and the model code 5 (1 LSB), at 70 C both store code 7. At
 50 C the block run flags the trials 20, 40 and 80 mV below the failure after 8.9, 5.0 and 2.7 us,
 and the model after 12.0, 5.4 and 1.6 us, so the trial that lies near the 8 us mark is the one
 the two can disagree on.
 
-A run takes 2.4 to 3.2 CPU minutes (``cpu_s``), of which the canary deck is 69 to 113 s, the
-transistor search 34 to 45 s and the array's leakage 26 to 31 s, with four other runs of other
-benches sharing the machine. The bench's limit is 10 minutes.
+A run takes 6.2 to 9.1 CPU minutes (``cpu_s``), of which the canary deck is 195 to 361 s and
+the transistor search 94 to 136 s, with ten runs on the machine's eight cores. With the third
+attempt's set it took 2.4 to 3.2 minutes; the fall stages and the sample timer made the canary
+deck's static sweeps about three times slower. The bench's limit is 30 minutes.
 
 Planted fault
 -------------
@@ -191,6 +203,9 @@ made, not ``signoff run --only faults``, which would have run every fault of the
 
 Records
 -------
+
+The records on this page were made with the third attempt's canary set, before the fall stage,
+and have not been run again with the fourth (``signoff/pending``, model_records).
 
 ``make model-records`` runs the block runs and the model alone (``MODEL_SEARCH=0``, no transistor
 search) at trim code 9 over 0 to 70 C in 5 K steps at each process's supply, and over 1.62 to
