@@ -148,11 +148,12 @@ floor of the search rather than a voltage that the canaries found. In CI's ``sig
 rail lay 64 to 79 mV above their worst cells. A die whose worst cell lies above 0.31 V at ss_cold
 is not protected by the canaries and will lose data.
 
-The search stops at the same floor at tt and sf_hot, where no trial is flagged within HOLD
-either. In the same CI run that floor held every sf_hot die, but left the tt dice only 2.7 to
-16 mV above their worst cell, short of the 25 mV that rail_margin asks. Today the search is
-flagged only at ff_hot and fs_hot (canary_decision_tt in ``signoff/pending``, and
-``failures.rst``).
+At tt and sf_hot the search no longer stops at the floor. Each comparator's fall stage flags a
+canary that keeps falling after the RESET kick, so a canary two LSB below its failure is flagged
+5.50 us (tt) and 5.80 us (sf_hot) into HOLD in the search's conditions (``canary_map.rst``,
+extracted set), and the tt dice of ``signoff sim signoff/avertbitloss.toml retention --corner tt``
+stored codes 4 to 10 and held 53 to 89 mV above their worst cells. Only ss_cold, where the load
+is about 1 pA, still stores the floor.
 
 Standby current by block
 ------------------------
@@ -185,8 +186,8 @@ point. The blocks are schematic, with the extracted canary set.
    * - vctrl_dac, string off and VCTRL parked at VDD
      - 0.05
      - 50 for these four together
-   * - canary_set, comparators off
-     - 0.15
+   * - canary_set, comparators off, replica branch of the load bias on
+     - 213.3
      -
    * - hold_sw and act_sw
      - 0.00
@@ -198,13 +199,19 @@ point. The blocks are schematic, with the extracted canary set.
      - 0.69
      - 10
    * - total, VDD plus VREF
-     - 2,551.0
+     - 2,764.2
      - 2,610
 
 The figures come from ``make standby`` (tt, nominal die, extracted
-canary set, other blocks schematic), which took 113 s of one core. The block currents add up to
-the total drawn from the VDD and VREF sources, and the total lies within 13 nA of the 2.54 uA that
-the retention bench measures over its second hold (standby_current). The plan's budget is shown
+canary set, other blocks schematic), run with the fourth attempt's canary set. The block currents
+add up to the total drawn from the VDD and VREF sources, and the total lies within 12 nA of the
+2.75 uA that the retention bench measured over its second hold on the same die (``signoff sim
+signoff/avertbitloss.toml retention --corner tt``). The canary set's row is the replica branch of
+its load bias, a copy of the 0.2 uA bias current that now stays on in sleep so that the load gate
+is settled when a search starts (``failures.rst``, "Canary bench faster than the search"). It
+takes the canary set from 0.15 nA to 213 nA, over the plan's 50 nA for the VCTRL string, the canary
+set, the switches and the logic together, and the total 154 nA over the plan's sum, within the
+5 uA of the specification. The plan's budget is shown
 beside each figure for comparison. It is an estimate, not a measurement. The LDO figure holds the OTA, the bleed and the feedback divider together, since
 the LDO is one netlist. act_sw is off but leaks about 1.5 nA from VDD into VARRAY. That current
 supplies the array's own 0.7 nA, and the rest flows back through hold_sw into VRAIL, where the
@@ -278,5 +285,6 @@ Canary set layout
 .. image:: canary_set_layout.png
 
 The drawn canary set holds the six canaries, their comparators and the replica branch of the
-stress load in 13,166 um2. It passes DRC and LVS in ``signoff run signoff/canary_set.toml``, and
+stress load, the sample timer of the comparators' fall stage and their hold capacitors in
+33,614 um2. It passes DRC and LVS in ``signoff run signoff/canary_set.toml``, and
 every bench here simulates its extracted netlist (``canary_layout.rst``).

@@ -304,8 +304,10 @@ R37) follow. Rows whose run does not exist yet say "later" and stand in ``signof
      - The model's canary carries both comparator stages: the level stage's flag after a fall at
        (I_load - I_header) / C from the rail less the RESET kick, and the fall stage's flag after
        ``canary_fall_mv`` below the level at ``canary_sample_us``, each parameter from the model
-       bench's block runs at the corner (``model.rst``).
-     - model_agreement at every corner.
+       bench's block runs at the corner (``model.rst``). Its trials start from the operating
+       point, as the search does.
+     - model_agreement at every corner: 0 LSB at ss_cold, ff_hot, sf_hot and fs_hot and 1 LSB at
+       tt (``signoff sim`` model bench at each corner, ``model.rst``).
    * - R30
      - At ss_cold and sf_hot no trial was flagged and rail_margin was met by the floor code.
      - minor
@@ -331,7 +333,7 @@ R37) follow. Rows whose run does not exist yet say "later" and stand in ``signof
        with the transistors trivially.
      - serious
      - The reference is the transistor search of the nominal die without the array at trim code
-       9, where the canary fails at 382 to 417 mV.
+       9, where the canary fails at 381 to 420 mV (model bench, fourth attempt).
      - model_agreement at every corner.
    * - R34
      - Six more HOLD cycles or a two-step wake would cut the first hold below 20 us or put a read
