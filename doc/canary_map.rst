@@ -118,6 +118,71 @@ is 33,614 um2 (13,166 before), most of it in the fall stages and their capacitor
 held node follows its high node: with HOLDB low, H floats in DC, and the sf_hot sweep of code 0
 ran into gmin stepping and stalled.
 
+Grid of the range
+~~~~~~~~~~~~~~~~~
+
+The canary_trial bench at the 30 points of rule 3, each process at 0, 27 and 70 C and at 1.62
+and 1.98 V, on the corner of its own process (``signoff sim signoff/canary_set.toml canary_trial
+--corner C --at temp=0,27,70 --at vdd=1.62,1.98 -j 6``, tables by ``scripts/canary_grid.py``;
+extracted set, nominal die). Only the trial bench was run: it finds code 8's static failure itself
+and then runs the trials one and two LSB below it in the search's conditions. The static sweeps
+of all 16 codes (``make canary-grid`` runs the canary bench as well) were started and stopped,
+because at tt, 0 C, 1.62 V they had found 5 codes in 20 minutes, all "missing". A point is late
+when no flag comes within 8 us two LSB below failure.
+
+=======  ====  ====  =======  =======  =======  =======  ==========  ==========  =======
+process  temp  VDD   code 0   code 8   code 15  steps    decision    decision    late
+         (C)   (V)   (mV)     (mV)     (mV)     (mV)     1 LSB (us)  2 LSB (us)
+=======  ====  ====  =======  =======  =======  =======  ==========  ==========  =======
+tt       0     1.62  not run  missing  not run  not run  missing     missing     unknown
+tt       0     1.98  not run  missing  not run  not run  missing     missing     unknown
+tt       27    1.62  not run  374      not run  not run  6.14        5.29        no
+tt       27    1.98  not run  478      not run  not run  no flag     no flag     late
+tt       70    1.62  not run  367      not run  not run  3.07        2.77        no
+tt       70    1.98  not run  382      not run  not run  3.63        3.19        no
+ss       0     1.62  not run  369      not run  not run  no flag     no flag     late
+ss       0     1.98  not run  391      not run  not run  no flag     no flag     late
+ss       27    1.62  not run  365      not run  not run  no flag     no flag     late
+ss       27    1.98  not run  377      not run  not run  no flag     no flag     late
+ss       70    1.62  not run  359      not run  not run  5.52        4.87        no
+ss       70    1.98  not run  missing  not run  not run  missing     missing     unknown
+ff       0     1.62  not run  390      not run  not run  5.71        4.31        no
+ff       0     1.98  not run  412      not run  not run  4.83        4.09        no
+ff       27    1.62  not run  384      not run  not run  2.72        2.47        no
+ff       27    1.98  not run  406      not run  not run  2.83        2.58        no
+ff       70    1.62  not run  376      not run  not run  1.24        0.87        no
+ff       70    1.98  not run  398      not run  not run  0.89        0.64        no
+sf       0     1.62  not run  missing  not run  not run  missing     missing     unknown
+sf       0     1.98  not run  missing  not run  not run  missing     missing     unknown
+sf       27    1.62  not run  399      not run  not run  no flag     no flag     late
+sf       27    1.98  not run  418      not run  not run  no flag     no flag     late
+sf       70    1.62  not run  393      not run  not run  7.00        5.80        no
+sf       70    1.98  not run  409      not run  not run  6.45        6.39        no
+fs       0     1.62  not run  missing  not run  not run  missing     missing     unknown
+fs       0     1.98  not run  missing  not run  not run  missing     missing     unknown
+fs       27    1.62  not run  347      not run  not run  2.81        2.55        no
+fs       27    1.98  not run  364      not run  not run  3.17        2.78        no
+fs       70    1.62  not run  342      not run  not run  0.49        0.48        no
+fs       70    1.98  not run  359      not run  not run  0.47        0.37        no
+=======  ====  ====  =======  =======  =======  =======  ==========  ==========  =======
+
+Seven points give no figure: code 8's static sweep found no flag at tt and sf and fs at 0 C on
+both supplies and at ss, 70 C, 1.98 V. In a copy of the tt, 0 C, 1.62 V deck the sweep went
+through gmin stepping 92 times with a gmin of 1e-15 S as well as with the bench's 1e-18 S. At tt,
+27 C, 1.98 V the sweep's points went through gmin stepping and all six canaries flipped together
+at 478 mV, so that point's failure and its "no flag" are wrong. The same deck with a gmin of
+1e-15 S found 390 mV and flagged one and two LSB below it after 7.27 and 5.67 us, and the canary
+bench on the schematic set at that point gives the usual figures (code 0 224 mV, steps 17 to 23
+mV), so the extracted set and the DC solver together lose the written state there. A gmin of 1e-15
+S in the benches was tried and dropped, because the static sweeps at ff_hot then went through gmin
+stepping at every point. The static sweeps are thus the open part of R37, now at other points.
+
+Where figures exist: ff flags at every point, 0 C included (late at 0 C for the third attempt),
+fs at 27 and 70 C, and tt at 27 C, 1.62 V and at 70 C. ss flags only at 70 C, 1.62 V: its load
+is too small below that (R30). sf flags at 70 C, and at 27 C it gives no flag two LSB below
+failure on either supply. The retention bench was not run at the late points; they stand in
+``signoff/pending`` (canary_grid).
+
 Third attempt
 -------------
 
