@@ -183,6 +183,30 @@ is too small below that (R30). sf flags at 70 C, and at 27 C it gives no flag tw
 failure on either supply. The retention bench was not run at the late points; they stand in
 ``signoff/pending`` (canary_grid).
 
+Where the rules are not met
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+- Rule 3 over the range: late or without figures at the points of the grid above.
+- Reach of code 15 (rule 2, R27): 523 mV at fs and 27 C on the nominal die, 517 mV at fs_hot,
+  against the 574 mV that the fs_hot die with the highest worst cell asks (504 mV at 27 C plus 70
+  mV). The string's taps to 0.43 V gave 23 mV. Steps of 24 mV at ss_cold (22 to 24 mV over every
+  code) leave no room for wider ones, so a further reach needs a canary whose slope at the top
+  codes is higher, a fifth trim bit, or a canary that also sees the slow nfet of the fs array. The
+  retention bench prints code 15's failure and its reach over the die's worst cell at 27 C on the
+  fs process (``code15_reach_mv``).
+- Reach of code 0 with mismatch: unchanged, since the fourth attempt keeps the canaries, the load
+  and tap 0 (349 mV on ff and 314 mV on fs for seed 3, against 0.31 V; map of the third attempt
+  below, not run again). In the exploration decks of the string's change (schematic, not kept), a
+  Vsg of 0.08 V (400 kOhm) met code 0 on every seed but halved the load, which the decision at tt
+  and sf_hot cannot spare.
+- Tracking (rule 1): the drift of codes 0 and 15 from 27 C to the corner is -10 and +5 mV at
+  ss_cold, +12 and -9 mV at ff_hot, +13 and -7 mV at sf_hot and +21 and -6 mV at fs_hot (static
+  runs above), as for the third attempt, so the misses at ff_hot (code 15, -36 mV against the
+  array) and sf_hot (code 0, +38 to +43 mV) stand.
+- The decision on every retention die: tt sample 2 (trim 8) is flagged at rail codes 2 and 3 and
+  not at 4, so it holds 357.9 mV where its trim test places the failure at or above 374.5 mV
+  (``signoff/pending``, canary_decision_samples).
+
 Third attempt
 -------------
 
