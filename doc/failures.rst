@@ -521,6 +521,12 @@ the held rail to 1.8 V in about a nanosecond (0.359 to 1.05 to 1.51 V in two ste
 and no cell left its state in the write, the hold or the read. The lowest VARRAY in the holds was
 317.3 mV on sample 2 and 352.8 mV on sample 3, at the switch-over (R36), above both worst cells.
 The nominal die held at code 1 (313.5 mV) read every bit, as did every tt die held at code 1
-before. Whether the circuit or the integration flips these cells was not settled: no run with
-a finer step or another method across the edge was made.
-Fix: none yet. This is the hard wake of R25, whose fix is the two-step wake.
+before. The same copy of sample 2 with Gear integration in the sequence transient (everything
+else alike, same trim, code 4 and 357.89 mV held) read every bit, and no cell left its state at
+either wake: Gear took the wake edge in about a dozen steps of 50 to 100 ps, where the
+trapezoidal rule took two steps of 0.24 ns and then rang by about 1 mV a step on VARRAY. The
+flips are therefore the integration's, not the circuit's. Gear cost 15,008 time points and
+1,443 s for the sequence against 10,116 and 858 s (the Gear run shared the machine with CI).
+Fix: none in the bench yet. Gear for the whole sequence would cost about 60 % more time, over the
+CPU budget; the two-step wake (R25) slows the edge itself, and the error phases of R26 will place
+each error. Both belong to the retention bench's next revision.
