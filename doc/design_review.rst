@@ -271,7 +271,10 @@ R37) follow. Rows whose run does not exist yet say "later" and stand in ``signof
      - ff_hot sample 2 lost one bit while act_sw lifted VARRAY from 0.41 to 1.98 V in under a
        nanosecond.
      - serious
-     - A two-step wake, a small PMOS first and act_sw a cycle or two later. Not built yet.
+     - A two-step wake, a small PMOS first and act_sw a cycle or two later. Not built yet. With the
+       fourth attempt the tt dice held 53 and 81 mV above their worst cells lost 121 and 31 bits at
+       the wake edges, and the same die under Gear integration lost none (``failures.rst``, "Cells
+       flipped at wake from a calibrated rail").
      - Later: ``errors_wake`` on every sample (pending row ``wake_two_step``).
    * - R26
      - tt sample 2 read 6 of 512 bits wrong with bypass and an abstol of 1e-12 A, none without
