@@ -95,9 +95,11 @@ alter VRSTB dc = $vddv
 alter VHOLD dc = $vddv
 
 * failure voltage of every code: VRAIL swept down in HOLD until the first comparator flags.
-* A coarse sweep from 35 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
+* A coarse sweep from 60 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
 * places the flag in it, and a full sweep from 0.95 V is the fallback when the coarse one misses,
-* which it does when a code fails more than 35 mV above or 30 mV below the last one.
+* which it does when a code fails more than 60 mV above or 30 mV below the last one. The sweep
+* starts well above the next failure: its first point is a fresh operating point, which at ss_cold
+* failed outright (ngspice error) when it fell within a few millivolts of the canaries' failure.
 * A meas runs only on a sweep that holds the flag's rise, since a failed meas leaves no vector
 * that can be trusted.
 set bad = 0
@@ -132,7 +134,7 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   set stop = 0.1
   set window = 0
   if $prev > 0
-    let top_v = $prev + 0.035
+    let top_v = $prev + 0.06
     let stop_v = $prev - 0.03
     set top = "$&top_v"
     set stop = "$&stop_v"

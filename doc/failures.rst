@@ -530,3 +530,31 @@ flips are therefore the integration's, not the circuit's. Gear cost 15,008 time 
 Fix: none in the bench yet. Gear for the whole sequence would cost about 60 % more time, over the
 CPU budget; the two-step wake (R25) slows the edge itself, and the error phases of R26 will place
 each error. Both belong to the retention bench's next revision.
+
+A planted fault that the canary bench could not run
+---------------------------------------------------
+
+In the clean-clone CI run of the fourth attempt the planted fault ``vctrl_unit_long`` (one unit of
+the VCTRL string at twice its length, so code 10 fails about 35 mV above code 9) was not caught:
+at ss_cold, ff_hot and sf_hot the canary bench ended in ngspice errors and gave no step figure,
+while tt and fs_hot gave the expected 34 and 33 mV. The coarse sweep of code 10 started 35 mV
+above code 9's failure, on or below code 10's own, so it found no rise, and the fallback sweep
+from 0.95 V that followed could not find its first operating point: dynamic gmin stepping, true
+gmin stepping, source stepping and the transient operating point all failed after the previous
+sweep had left the canaries flipped. An ngspice error voids the run.
+Fix: the coarse sweep starts 60 mV above the last code's failure, so a step up to 60 mV is found
+without the fallback. With the fault applied to a copy of the project, ss_cold, ff_hot and sf_hot
+then give largest steps of 34, 32 and 33 mV and no error, and without it the bench gives the same
+figures as before at all five corners (``signoff sim`` canary bench, extracted set).
+
+A cold retention run that did not finish
+----------------------------------------
+
+In the same CI run ss_cold sample 1's retention run reached its 45-minute limit. Its trim (code
+6) and its sequence were done 17 minutes in, and the 0 C butterflies at the corner, which follow
+the sequence, had not returned 28 minutes later; samples 2 and 3 took 112 and 122 s for the same
+pass. The cold butterflies have stalled before on single dice (above, "Cold butterflies solved
+again from scratch"), and the fourth attempt adds the fall stages and the sample timer to the
+deck, whose OTAs are off outside calibration with their outputs held only by leakage. Which
+points stall, and why, was not looked into.
+Fix: none yet; the sample's figures stand open in ``signoff/pending``.
