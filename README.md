@@ -33,42 +33,40 @@ not yet built, stand in `signoff/pending`.
 | row | limit | figure | run |
 |---|---|---|---|
 | function_tt (bit errors, tt, no mismatch) | 0 | 0 of 512 reads | CI, retention at tt, nominal die, extracted set |
-| bit_errors | 0 | 0 at tt, ss_cold and sf_hot; 0 to 6 at ff_hot and 0 to 15 at fs_hot (missed) | CI, retention, three samples a corner, extracted set |
-| rail_margin | 25 to 150 mV | 2.7 to 16 mV at tt (missed), 64 to 79 at ss_cold, 45 to 109 at sf_hot, 17 to 50 at ff_hot and -30 to 29 at fs_hot (missed) | CI, retention, three samples a corner, extracted set |
-| cal_cycles | at most 80 | 74 at every corner and sample (7 for a later sleep) | CI, retention, extracted set |
-| standby_current | at most 5 uA | 2.54 uA | CI, retention at tt, nominal die, extracted set |
+| bit_errors | 0 | 0 at sf_hot; 0, 0 and 34 at tt, 15 to 48 at ff_hot and 0 to 1 at fs_hot (missed, flips at the wake edge that the same die under Gear integration does not show); ss_cold samples 2 and 3 0, sample 1 no figure (run timed out) | CI, retention, three samples a corner, extracted set |
+| rail_margin | 25 to 150 mV | 53 to 89 mV at tt, 86 and 101 at ss_cold (sample 1 no figure), 62 to 105 at sf_hot, 42 to 48 at ff_hot and 6.8 to 35.7 at fs_hot (missed on two samples) | CI, retention, three samples a corner, extracted set |
+| cal_cycles | at most 80 | 74 at every corner and sample that finished (7 for a later sleep); ss_cold sample 1 no figure | CI, retention, extracted set |
+| standby_current | at most 5 uA | 2.75 uA (the load bias's replica branch now stays on in sleep) | CI, retention at tt, nominal die, extracted set |
 | leak_ratio (stretch) | at most 0.1 | 0.18 (tt, nominal die) | CI, retention, extracted set |
-| canary_step_min | at least 2 mV | 6 (fs_hot) to 14 mV (ss_cold) | CI, canary bench at every corner, extracted set |
-| canary_step_max | at most 25 mV | 22 to 23 mV | CI, canary bench at every corner, extracted set |
-| canary decision (own row, ff_hot and fs_hot) | at most 6 us | 2.94 and 3.12 us one LSB below failure; 7.14 us two LSB below at tt | CI, signoff/canary_set.toml and the canary bench, extracted set |
+| canary_step_min | at least 2 mV | 8 (fs_hot) to 22 mV (ss_cold) | CI, canary bench at every corner, extracted set |
+| canary_step_max | at most 25 mV | 23 to 24 mV | CI, canary bench at every corner, extracted set |
+| canary decision (own rows) | one LSB at most 6 us at ff_hot and fs_hot; two LSB at most 8 us at tt and sf_hot | 0.89 and 0.47 us one LSB below failure at ff_hot and fs_hot; 5.50 and 5.80 us two LSB below at tt and sf_hot | CI, signoff/canary_set.toml, canary_trial bench in the search's conditions, extracted set |
 | ldo_pm_sleep | at least 45 deg | 67.9 (tt) to 69.2 deg (ss_cold) | CI, ldo_loop at every corner, schematic |
 | ldo_pm_cal | at least 45 deg | 95.5 (fs_hot) to 96.6 deg (sf_hot) | CI, ldo_loop at every corner, schematic |
 | cell write and read (own rows) | no error; 300 / 200 mV of margin; write within 10 ns | no error; at least 385 mV write, 315 mV read; writes in 0.24 to 0.69 ns | CI, cell_margin, three samples a corner, schematic |
-| canary set DRC and LVS | clean, match | clean, match; 13,166 um2 | CI, signoff/canary_set.toml, drawn set |
-| model_agreement | at most 2 LSB | 0 at every corner (stored codes 1, 1, 10, 1 and 6 at tt, ss_cold, ff_hot, sf_hot and fs_hot) | CI, model bench at every corner, nominal die, trim code 9, extracted set (`doc/model.rst`) |
+| canary set DRC and LVS | clean, match | clean, match; 33,614 um2 | CI, signoff/canary_set.toml, drawn set |
+| model_agreement | at most 2 LSB | 1 at tt, 0 elsewhere (transistors store codes 11, 1, 12, 11 and 8 at tt, ss_cold, ff_hot, sf_hot and fs_hot) | CI, model bench at every corner, nominal die, trim code 9, extracted set (`doc/model.rst`) |
 | rail step (own rows) | 5 to 15 mV | 9.997 to 9.999 mV | CI, model bench's block runs at every corner, schematic |
 | logic_bench | 0 failures | 0 of 93,247 checks in 10 cases | CI, logic bench, controller RTL in the model, Icarus (`doc/controller.rst`) |
 | logic_reset | 0 unknowns | 0 | CI, logic bench, Icarus |
 | flow_route | 0 violations | 0 | CI, flow script, ORFS sky130hd, 339 cells (`doc/controller.rst`) |
 | flow_setup, flow_hold | at least 0 ns | setup 797.8 ns, hold 0.202 ns (worst of slow and fast, 5% derate) | CI, flow script, routed controller with extracted parasitics |
 
-Every figure of the table comes from one whole `.ci/run` on a clean clone with an empty HOME,
-which passed in 2,189 s on 8 cores and 235 CPU minutes. Its `signoff run
-signoff/avertbitloss.toml` (three mismatch samples at each corner for the retention and cell
-rows, the nominal die at tt, and the nominal die at every corner for the other benches) ended
-SIGNOFF OPEN with 20 of 22 spec items and 4 of 4 planted faults passed, and every miss listed in
-`signoff/pending`. The canary set's own configuration (`signoff/canary_set.toml`) passed DRC and
-LVS and held its decision row at ff_hot and fs_hot, SIGNOFF PASS.
+Every figure of the table comes from one whole `.ci/run` on a clean clone with an empty HOME
+of the fourth attempt of the canary set, which took 3,922 s on 8 cores and 389 CPU minutes. Its
+`signoff run signoff/avertbitloss.toml` (three mismatch samples at each corner for the retention
+and cell rows, the nominal die at tt, and the nominal die at every corner for the other benches)
+passed 19 of 22 spec items, and the misses and the one run that did not finish (ss_cold sample 1,
+at its 45-minute limit) are listed in `signoff/pending`. The canary set's own configuration
+(`signoff/canary_set.toml`) passed DRC and LVS and held its decision rows, SIGNOFF PASS.
 
-In that run the 27 C trim (a DC test of the canary set at 70 mV above the die's worst cell, now
-released from its written state a decade at a time, `doc/failures.rst`) picked codes 4 to 9 on
-the tt, ss_cold, sf_hot and ff_hot samples and code 15 on the fs_hot samples. At ff_hot and fs_hot
-the search then stored codes 7 to 24, and ff_hot samples 1 and 2 and fs_hot sample 2 met
-rail_margin. At tt, ss_cold and sf_hot no trial of the search is flagged within HOLD, so every die
-stores code 1 (0.31 V). That holds the ss_cold and sf_hot dice, but leaves the tt samples only 3 to
-16 mV above their worst cell. The fs dice whose worst cell lies above 0.51 V at 70 C sit above the
-reach of code 15, and ff_hot sample 2 lost one bit at wake, when act_sw lifts VARRAY to VDD in
-under a nanosecond (`doc/failures.rst`).
+In that run each comparator's fall stage (`doc/canary_map.rst`) flagged the search on every die
+whose canaries fail above the lowest rail code: the tt samples stored codes 4, 9 and 10 and held
+53 to 89 mV above their worst cells, where the third attempt stored code 1 on every tt die and
+held 3 to 16 mV above. The fs dice whose worst cells lie highest still sit above the reach of
+code 15 (`code15_reach_mv` 27 to 54 mV against 70). In plain copies of the tt decks every lost
+bit flipped at the wake edge, and the same tt die under Gear integration lost none
+(`doc/failures.rst`); the bits lost at ff_hot and fs_hot were not placed.
 
 The thirty-sample run at tt (`make retention-30`, `doc/retention_30.rst`)
 stored code 1 on 21 of 30 dice, met rail_margin on 7 and read every bit on 23.
@@ -132,6 +130,7 @@ number of parallel runs within both the cores and the memory.
 | `make standby` | each block's current in sleep at tt |
 | `make plots`, `make datasheet-table` | the datasheet's plots and its row table from sign-off run folders (needs matplotlib, `pip install ".[plot]"`) |
 | `make canary-map` | the canary map at every corner, with mismatch (long) |
+| `make canary-grid` | the canary bench and the canary_trial bench at the 30 points of rule 3 (long; `CANARY_GRID_JOBS` runs at once) |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make recal` | the recalibration record (long) |
 | `make signoff` | `signoff run` on the main configuration |
