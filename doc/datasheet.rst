@@ -102,7 +102,8 @@ the second sleep, which reuses the code. The run is the nominal tt die of the cl
 run of ``signoff run signoff/avertbitloss.toml``, whose retention bench writes the waveform
 (``sequence.dat``) that ``make plots`` draws. It printed 0 bit errors,
 ``cal_cycles = 74``, ``reuse_cycles = 7``, a held rail of 313.5 mV and a standby current of
-2.54 uA. The code pins show the stored code only, so the trial codes are seen on VRAIL.
+2.75 uA. Its canaries fail below the lowest rail code at its 27 C trim (code 2), so no trial is
+flagged and it stores code 1. The code pins show the stored code only, so the trial codes are seen on VRAIL.
 
 Special cases
 -------------
@@ -248,8 +249,8 @@ Canary failure voltage
 
 .. image:: datasheet_canary.png
 
-The canary set's failure voltage rises with the trim code at every corner, by 6 to 23 mV a code.
-Code 0 fails at 183 mV (ss_cold) to 264 mV (ff_hot) and code 15 at 494 mV (fs_hot) to 532 mV
+The canary set's failure voltage rises with the trim code at every corner, by 8 to 24 mV a code.
+Code 0 fails at 184 mV (ss_cold) to 265 mV (ff_hot) and code 15 at 517 mV (fs_hot) to 554 mV
 (ff_hot). The figures come from the canary bench of the same CI run at each corner, with the
 extracted canary set and the bias and VCTRL DAC from their schematics. The bench finds each code's failure with a 5 mV
 and then a 1 mV sweep of VRAIL.
