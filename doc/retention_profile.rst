@@ -333,3 +333,15 @@ machine it ran on. A second clean-clone run, after the benches' shared settings 
 module, gave the same figures in 620 to 841 CPU s a run. The whole of CI took 242 and 235 CPU
 minutes, and 2,204 and 2,189 s on 8 cores, within the plan's 385 CPU minutes, and would still
 take about two hours on 2 cores.
+
+With the fourth attempt of the canary set (fall stages, sample timer and hold capacitors in
+every comparator) the clean-clone CI run's finished retention runs took 924 to 1,204 CPU s
+against 620 to 907 s for the third attempt, the sequence transient 937 to 1,016 s on the ss_cold
+samples that finished. ss_cold sample 1 did not finish within its 45 minutes (``failures.rst``,
+"A cold retention run that did not finish"). The 16 retention runs spanned 281 minutes, and the
+whole of ``.ci/run`` took 389 CPU minutes and 3,922 s on 8 cores. The bisection of code 15's
+failure at 27 C, about four CPU minutes a run, now runs only on the fs process, where R27 asks
+for it; in a ``signoff sim`` run at tt that still bisected code 15 first, tt sample 2 read 121
+bits wrong, against none in CI with the same trim, code and held rail, so the preceding DC
+analyses move the wake flips of ``failures.rst`` ("Cells flipped at wake from a calibrated
+rail") as R26 describes.
