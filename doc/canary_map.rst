@@ -116,7 +116,10 @@ unchanged within 1 mV at code 0, and code 15 moved up by 20 to 23 mV with the st
 is 33,614 um2 (13,166 before), most of it in the fall stages and their capacitors
 (``canary_layout.rst``). The static bench's sweeps keep HOLDB high, so that S stays high and each
 held node follows its high node: with HOLDB low, H floats in DC, and the sf_hot sweep of code 0
-ran into gmin stepping and stalled.
+ran into gmin stepping and stalled. The 10 fS node shunt stays, since without it every point at
+ff_hot went through gmin stepping, and each code's coarse sweep starts 60 mV above the last
+code's failure (``failures.rst``, "Static sweeps with the fall stage" and "A planted fault that
+the canary bench could not run"). A static run takes 2 to 4 minutes of one core.
 
 Grid of the range
 ~~~~~~~~~~~~~~~~~
