@@ -555,6 +555,11 @@ In the same CI run ss_cold sample 1's retention run reached its 45-minute limit.
 the sequence, had not returned 28 minutes later; samples 2 and 3 took 112 and 122 s for the same
 pass. The cold butterflies have stalled before on single dice (above, "Cold butterflies solved
 again from scratch"), and the fourth attempt adds the fall stages and the sample timer to the
-deck, whose OTAs are off outside calibration with their outputs held only by leakage. Which
-points stall, and why, was not looked into.
+deck, whose OTAs are off outside calibration with their outputs held only by leakage. A plain
+copy of the run on the same die with a node shunt of 1e16 Ohm in the butterfly analyses (1e30
+in the bench) finished the 0 C butterflies in about a minute, with the same 27 C worst cell
+(266.44 mV); its next step, the array's leakage at the held rail, then failed gmin and source
+stepping before ngspice's transient operating point converged, and the bench stops on the
+source-stepping warning. So the deck's cold operating points after the sequence are hard on this
+die, and a shunt alone does not mend them.
 Fix: none yet; the sample's figures stand open in ``signoff/pending``.
