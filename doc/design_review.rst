@@ -365,5 +365,7 @@ R37) follow. Rows whose run does not exist yet say "later" and stand in ``signof
      - serious
      - The bench lost the written state in gmin stepping (``canary_map.rst``, "Static sweeps that
        lost the written state"). With the fall stage, the static sweeps keep HOLDB high so that
-       each held node follows its high node, and need no node shunt.
-     - ``make canary-grid`` giving every figure at all 30 points.
+       each held node follows its high node, with the 10 fS node shunt. Still open: on the
+       fourth attempt's set the static sweep of code 8 loses the written state at seven points of
+       the grid, all but one at 0 C (``canary_map.rst``, "Grid of the range").
+     - ``make canary-grid`` giving every figure at all 30 points (pending row ``canary_grid``).
