@@ -242,7 +242,11 @@ comes from a whole ``.ci/run`` on a clean clone of the project: ``signoff run`` 
 retention and cell_margin rows, the nominal die at every corner for the others) and on
 ``signoff/canary_set.toml``. Rows marked "in signoff/pending" are not met, and
 ``signoff/pending`` gives the reason for each. leak_ratio is a stretch row, gates nothing, and
-is missed (0.18 on the nominal tt die).
+is missed (0.18 on the nominal tt die). bit_errors, rail_margin and cal_cycles read "not run"
+because signoff judges a row whole and one of their fifteen runs, ss_cold sample 1, stopped at
+its 45-minute limit. The other fourteen runs of that CI run gave 0 to 48 bit errors (0 at
+sf_hot and ss_cold, 0, 0 and 34 at tt, 15 to 48 at ff_hot, 0 to 1 at fs_hot), a rail margin of
+6.8 to 105.4 mV (missed on fs_hot samples 1 and 2) and 74 calibration cycles.
 
 Canary failure voltage
 ----------------------

@@ -27,45 +27,45 @@ Runs: ``build/signoff/avertbitloss``, ``build/signoff/canary_set``.
    * - bit\_errors
      - 0
      -
+     -
+     -
+     -
      - 0
-     - 0
-     - 15
-     - 15
-     - schematic
-     - missed on the schematic, in signoff/pending
+     -
+     - not run, in signoff/pending
    * - rail\_margin
      - 25 to 150
      - mV
-     - -29.98
-     - 6.67
-     - 109.2
-     - 15
-     - schematic
-     - missed on the schematic, in signoff/pending
+     -
+     -
+     -
+     - 0
+     -
+     - not run, in signoff/pending
    * - cal\_cycles
      - at most 80
      - cycles
-     - 74
-     - 74
-     - 74
-     - 15
-     - schematic
-     - met on the schematic
+     -
+     -
+     -
+     - 0
+     -
+     - not run, in signoff/pending
    * - canary\_step\_min
      - at least 2
      - mV
-     - 6
-     - 11
-     - 14
+     - 8
+     - 17
+     - 22
      - 5
      - schematic
      - met on the schematic
    * - canary\_step\_max
      - at most 25
      - mV
-     - 22
      - 23
      - 23
+     - 24
      - 5
      - schematic
      - met on the schematic
@@ -90,9 +90,9 @@ Runs: ``build/signoff/avertbitloss``, ``build/signoff/canary_set``.
    * - standby\_current
      - at most 5
      - uA
-     - 2.538
-     - 2.538
-     - 2.538
+     - 2.752
+     - 2.752
+     - 2.752
      - 1
      - schematic
      - met on the schematic
@@ -100,8 +100,8 @@ Runs: ``build/signoff/avertbitloss``, ``build/signoff/canary_set``.
      - at most 2
      - LSB
      - 0
-     - 0
-     - 0
+     - 1
+     - 1
      - 5
      - schematic
      - met on the schematic
@@ -225,9 +225,18 @@ Runs: ``build/signoff/avertbitloss``, ``build/signoff/canary_set``.
    * - canary\_decision
      - at most 6
      - us
-     - 2.942
+     - 0.4689
      -
-     - 3.118
+     - 0.8901
+     - 2
+     - layout
+     - met
+   * - canary\_decision\_2lsb
+     - at most 8
+     - us
+     - 5.499
+     - 5.499
+     - 5.796
      - 2
      - layout
      - met
