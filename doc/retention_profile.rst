@@ -339,7 +339,10 @@ every comparator) the clean-clone CI run's finished retention runs took 924 to 1
 against 620 to 907 s for the third attempt, the sequence transient 937 to 1,016 s on the ss_cold
 samples that finished. ss_cold sample 1 did not finish within its 45 minutes (``failures.rst``,
 "A cold retention run that did not finish"). The 16 retention runs spanned 281 minutes, and the
-whole of ``.ci/run`` took 389 CPU minutes and 3,922 s on 8 cores. The bisection of code 15's
+whole of ``.ci/run`` took 389 CPU minutes and 3,922 s on 8 cores. A second clean-clone run of
+the same circuit (the canary bench's sweep window changed only) gave the same figures on every
+die in 751 to 1,021 CPU s a finished run, 242 minutes for the 16 retention runs, and 343 CPU
+minutes and 3,759 s for the whole of ``.ci/run``. The bisection of code 15's
 failure at 27 C, about four CPU minutes a run, now runs only on the fs process, where R27 asks
 for it; in a ``signoff sim`` run at tt that still bisected code 15 first, tt sample 2 read 121
 bits wrong, against none in CI with the same trim, code and held rail, so the preceding DC

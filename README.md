@@ -52,8 +52,9 @@ not yet built, stand in `signoff/pending`.
 | flow_route | 0 violations | 0 | CI, flow script, ORFS sky130hd, 339 cells (`doc/controller.rst`) |
 | flow_setup, flow_hold | at least 0 ns | setup 797.8 ns, hold 0.202 ns (worst of slow and fast, 5% derate) | CI, flow script, routed controller with extracted parasitics |
 
-Every figure of the table comes from one whole `.ci/run` on a clean clone with an empty HOME
-of the fourth attempt of the canary set, which took 3,922 s on 8 cores and 389 CPU minutes. Its
+Every figure of the table comes from a whole `.ci/run` on a clean clone with an empty HOME
+of the fourth attempt of the canary set, which took 3,759 s on 8 cores and 343 CPU minutes (a
+first run of the same circuit gave the same figures in 3,922 s and 389 CPU minutes). Its
 `signoff run signoff/avertbitloss.toml` (three mismatch samples at each corner for the retention
 and cell rows, the nominal die at tt, and the nominal die at every corner for the other benches)
 passed 19 of 22 spec items, and the misses and the one run that did not finish (ss_cold sample 1,
