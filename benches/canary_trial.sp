@@ -170,10 +170,9 @@ alter VHOLD dc = $vddv
 * HOLDB, which feeds only the sample timer, stays high in the DC sweep, so that each fall stage's
 * held node follows its high node and the sweep finds the level stage's static flag
 
-* failure voltage of every code: VRAIL swept down in HOLD until the first comparator flags.
-* A coarse sweep from 35 mV above the last code's failure finds the 5 mV interval, a 1 mV sweep
-* places the flag in it, and a full sweep from 0.95 V is the fallback when the coarse one misses,
-* which it does when a code fails more than 35 mV above or 30 mV below the last one.
+* failure voltage of code 8: VRAIL swept down in HOLD until the first comparator flags. The loop
+* is the canary bench's; with one code there is no previous failure, so the windowed pass never
+* runs, a full 5 mV sweep from 0.95 V finds the interval and a 1 mV sweep places the flag in it.
 * A meas runs only on a sweep that holds the flag's rise, since a failed meas leaves no vector
 * that can be trusted.
 set bad = 0
@@ -209,7 +208,7 @@ foreach code 8
   set stop = 0.15
   set window = 0
   if $prev > 0
-    let top_v = $prev + 0.035
+    let top_v = $prev + 0.06
     let stop_v = $prev - 0.03
     set top = "$&top_v"
     set stop = "$&stop_v"

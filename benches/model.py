@@ -223,7 +223,8 @@ def canary_deck(header, cells, vdd, vref):
         "let fmax = (m03 + m45 + abs(m03 - m45)) / 2",
     ]
 
-    # Failure voltage of each code: a 5 mV sweep in a window around the last code's failure,
+    # Failure voltage of each code: a 5 mV sweep in a window from 60 mV above to 30 mV below the
+    # last code's failure (as in the canary bench, whose planted long unit needs the 60 mV),
     # a full sweep when the window misses, then a 1 mV sweep around the flag.
     for code in range(TRIM_CODES):
         lines.append(f"* trim code {code}")
@@ -239,7 +240,7 @@ def canary_deck(header, cells, vdd, vref):
             "set stop = 0.1",
             "set window = 0",
             "if $prev > 0",
-            "  let top_v = $prev + 0.035",
+            "  let top_v = $prev + 0.06",
             "  let stop_v = $prev - 0.03",
             '  set top = "$&top_v"',
             '  set stop = "$&stop_v"',

@@ -60,7 +60,8 @@ Steps
 ~~~~~
 
 Each step ran the set drawn and extracted, the nominal die, settled bias, the rail stepped down
-80 mV in RESET, in plain ngspice decks. Four of them failed and are in ``failures.rst``:
+80 mV in RESET, in plain ngspice decks that are not kept in the repository. Four of them failed
+and are in ``failures.rst``:
 
 - A sampling switch opened on a slow edge let the loop ring, and H was left 59 mV below the node
   on one sf_hot trial ("Sampling loop ringing as its switch opened"). S now falls in about 1 ns.
