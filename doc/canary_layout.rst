@@ -93,7 +93,7 @@ otherwise, since most of their wiring lies in the strips, stubs and gate bars of
 own devices. The set is 33,614 um2 (13,166 um2 before), most of it in the comparators' fall
 stages and their capacitors.
 
-The decision times of the set are in ``canary_map.rst``. The canary bench's decision trials now run
-in the search's conditions (``benches/canary_trial.sp``), and the rows ``canary_decision`` (one LSB
-at ff_hot and fs_hot) and ``canary_decision_2lsb`` (two LSB at tt and sf_hot) of
-``signoff/canary_set.toml`` hold them.
+The decision times of the set are in ``canary_map.rst``. The canary bench's decision trials now
+run as a search's second trial after CAL rises (``benches/canary_trial.sp``), and the rows
+``canary_decision`` (one LSB at ff_hot and fs_hot) and ``canary_decision_2lsb`` (two LSB at tt and
+sf_hot) of ``signoff/canary_set.toml`` hold them.

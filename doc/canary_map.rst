@@ -1,14 +1,14 @@
 Canary map
 ==========
 
-The canary set in the repository is the fourth attempt. It keeps the canaries, the replica
-pull-up load and the trim of the third attempt, and gives each comparator a second stage that
-flags a canary whose high node keeps falling after the RESET kick, so that a canary two LSB below
-failure is flagged within HOLD at tt and sf_hot. The fourth attempt is described first. The
-records of the third attempt follow (its design, map, drift, mismatch, the decision budget that
-led to the fourth attempt, and its grid of the range), then those of the first cut and the
-second attempt. Each table names its run and says whether its figures are schematic or
-extracted-layout figures.
+The canary set in the repository is the fourth attempt. It keeps the canaries, the replica pull-up
+load and the trim of the third attempt, and gives each comparator a second stage that flags a
+canary whose high node keeps falling after the RESET kick, so that a canary two LSB below failure
+is flagged within HOLD at tt and sf_hot on the canary_trial bench; later trials of a search decide
+more slowly (datasheet, "The floor of code 1"). The fourth attempt is described first. The records
+of the third attempt follow (its design, map, drift, mismatch, the decision budget that led to the
+fourth attempt, and its grid of the range), then those of the first cut and the second attempt.
+Each table names its run and says whether its figures are schematic or extracted-layout figures.
 
 Fourth attempt: a comparator that flags a fall
 ----------------------------------------------
@@ -87,11 +87,11 @@ Map at the corners
 Static failures come from the canary bench (``signoff sim signoff/avertbitloss.toml canary
 --corner C``), the decisions from the canary_trial bench (``signoff sim signoff/canary_set.toml
 canary_trial --corner C``), both on the extracted set, the nominal die, with the bias and VCTRL
-string from their schematics. The canary_trial bench runs each trial as the search does: idle
-start, CAL and the LDO raised at the code that a search tries before it, then the rail stepped
-to the trial's code through the rail DAC and the LDO, RESET and HOLD through the interface's kit
-cells. Decision times run from the HOLD line's rise to the last rise of any flag before FLIP, at
-trim code 8. "load" is the weakest canary's load 4 us into HOLD.
+string from their schematics. The canary_trial bench runs each trial as a search's second trial
+after CAL rises: idle start, CAL and the LDO raised at the code that a search tries before it,
+then the rail stepped to the trial's code through the rail DAC and the LDO, RESET and HOLD through
+the interface's kit cells. Decision times run from the HOLD line's rise to the last rise of any
+flag before FLIP, at trim code 8. "load" is the weakest canary's load 4 us into HOLD.
 
 =========  =========  =========  =========  =========  ========  ======  ==========  ==========  ========  =====
 corner     code 0 at  code 0 at  code 15    code 15    steps     code 8  decision    decision    load      reset
@@ -125,12 +125,12 @@ the canary bench could not run"). A static run takes 2 to 4 minutes of one core.
 Grid of the range
 ~~~~~~~~~~~~~~~~~
 
-The canary_trial bench at the 30 points of rule 3, each process at 0, 27 and 70 C and at 1.62
-and 1.98 V, on the corner of its own process (``signoff sim signoff/canary_set.toml canary_trial
+The canary_trial bench at the 30 points of rule 3, each process at 0, 27 and 70 C and at 1.62 and
+1.98 V, on the corner of its own process (``signoff sim signoff/canary_set.toml canary_trial
 --corner C --at temp=0,27,70 --at vdd=1.62,1.98 -j 6``, tables by ``scripts/canary_grid.py``;
 extracted set, nominal die). Only the trial bench was run: it finds code 8's static failure itself
-and then runs the trials one and two LSB below it in the search's conditions. The static sweeps
-of all 16 codes (``make canary-grid`` runs the canary bench as well) were started and stopped,
+and then runs the trials one and two LSB below it as a search's second trial. The static sweeps of
+all 16 codes (``make canary-grid`` runs the canary bench as well) were started and stopped,
 because at tt, 0 C, 1.62 V they had found 5 codes in 20 minutes, all "missing". A point is late
 when no flag comes within 8 us two LSB below failure.
 
@@ -191,6 +191,10 @@ Where the rules are not met
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - Rule 3 over the range: late or without figures at the points of the grid above.
+- Steps over the range: the step from code 0 to code 1 is 26 mV at ss, 1.98 V, 0 C (202 and 228
+  mV; ``signoff sim signoff/avertbitloss.toml canary --corner ss_cold --at vdd=1.98``, extracted
+  set, nominal die), over the row's 25 mV, and the static sweeps at the range's other points were
+  not run (``signoff/pending``, canary_step_range).
 - Reach of code 15 (rule 2, R27): 523 mV at fs and 27 C on the nominal die, 517 mV at fs_hot,
   against the 574 mV that the fs_hot die with the highest worst cell asks (504 mV at 27 C plus 70
   mV). The string's taps to 0.43 V gave 23 mV. Steps of 24 mV at ss_cold (22 to 24 mV over every

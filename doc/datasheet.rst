@@ -151,10 +151,12 @@ is not protected by the canaries and will lose data.
 
 At tt and sf_hot the search no longer stops at the floor. Each comparator's fall stage flags a
 canary that keeps falling after the RESET kick, so a canary two LSB below its failure is flagged
-5.50 us (tt) and 5.80 us (sf_hot) into HOLD in the search's conditions (``canary_map.rst``,
-extracted set), and the tt dice of ``signoff sim signoff/avertbitloss.toml retention --corner tt``
-stored codes 4 to 10 and held 53 to 89 mV above their worst cells. Only ss_cold, where the load
-is about 1 pA, still stores the floor.
+5.50 us (tt) and 5.80 us (sf_hot) into HOLD on the canary_trial bench, whose trial is the second
+after CAL rises (``canary_map.rst``, extracted set). Later trials of a search decide more slowly,
+and at sf_hot a trial two LSB below failure was flagged only after FLIP's sample, so a search can
+store a code two LSB below the canaries' failure. The tt dice of ``signoff sim
+signoff/avertbitloss.toml retention --corner tt`` stored codes 4 to 10 and held 53 to 89 mV above
+their worst cells. Only ss_cold, where the load is about 1 pA, still stores the floor.
 
 Standby current by block
 ------------------------
@@ -253,11 +255,14 @@ Canary failure voltage
 
 .. image:: datasheet_canary.png
 
-The canary set's failure voltage rises with the trim code at every corner, by 8 to 24 mV a code.
-Code 0 fails at 184 mV (ss_cold) to 265 mV (ff_hot) and code 15 at 517 mV (fs_hot) to 554 mV
-(ff_hot). The figures come from the canary bench of the same CI run at each corner, with the
-extracted canary set and the bias and VCTRL DAC from their schematics. The bench finds each code's failure with a 5 mV
-and then a 1 mV sweep of VRAIL.
+The canary set's failure voltage rises with the trim code at each of CI's five corners, by 8 to 24
+mV a code. The failure voltage is the rail at which the set's first comparator flags in HOLD, from
+a downward DC sweep with the comparators on and a gmin of 1e-18 S. At the lowest codes the
+comparator flags before a canary cell loses its data, so the cells' own failure voltages step
+further apart there. Code 0 fails at 184 mV (ss_cold) to 265 mV (ff_hot) and code 15 at 517 mV
+(fs_hot) to 554 mV (ff_hot). The figures come from the canary bench of the same CI run at each
+corner, with the extracted canary set and the bias and VCTRL DAC from their schematics. The bench
+finds each code's failure with a 5 mV and then a 1 mV sweep of VRAIL.
 
 LDO loop
 --------

@@ -254,7 +254,7 @@ R37) follow. Rows whose run does not exist yet say "later" and stand in ``signof
        17 mV from the level sampled when S falls, 1.0 to 2.4 us into HOLD (``canary_map.rst``,
        "Fourth attempt").
      - canary_decision_2lsb at tt and sf_hot on ``signoff/canary_set.toml`` (canary_trial
-       bench, search's conditions, extracted set); each retention sample's trial flags
+       bench, second trial after CAL rises, extracted set); each retention sample's trial flags
        (``trialN_flag``), and rail_margin at tt.
    * - R24
      - The canary bench flagged its tt dice 3.6 to 7.3 us into HOLD two LSB below failure, while

@@ -39,8 +39,8 @@ not yet built, stand in `signoff/pending`.
 | standby_current | at most 5 uA | 2.75 uA (the load bias's replica branch now stays on in sleep) | CI, retention at tt, nominal die, extracted set |
 | leak_ratio (stretch) | at most 0.1 | 0.18 (tt, nominal die) | CI, retention, extracted set |
 | canary_step_min | at least 2 mV | 8 (fs_hot) to 22 mV (ss_cold) | CI, canary bench at every corner, extracted set |
-| canary_step_max | at most 25 mV | 23 to 24 mV | CI, canary bench at every corner, extracted set |
-| canary decision (own rows) | one LSB at most 6 us at ff_hot and fs_hot; two LSB at most 8 us at tt and sf_hot | 0.89 and 0.47 us one LSB below failure at ff_hot and fs_hot; 5.50 and 5.80 us two LSB below at tt and sf_hot | CI, signoff/canary_set.toml, canary_trial bench in the search's conditions, extracted set |
+| canary_step_max | at most 25 mV | 23 to 24 mV at the five corners; 26 mV, missed at ss, 1.98 V, 0 C, listed | CI, canary bench at every corner, extracted set; `signoff sim` canary bench at ss_cold with vdd=1.98, extracted set |
+| canary decision (own rows) | one LSB at most 6 us at ff_hot and fs_hot; two LSB at most 8 us at tt and sf_hot | 0.89 and 0.47 us one LSB below failure at ff_hot and fs_hot; 5.50 and 5.80 us two LSB below at tt and sf_hot | CI, signoff/canary_set.toml, canary_trial bench (the second trial after CAL rises), extracted set |
 | ldo_pm_sleep | at least 45 deg | 67.9 (tt) to 69.2 deg (ss_cold) | CI, ldo_loop at every corner, schematic |
 | ldo_pm_cal | at least 45 deg | 95.5 (fs_hot) to 96.6 deg (sf_hot) | CI, ldo_loop at every corner, schematic |
 | cell write and read (own rows) | no error; 300 / 200 mV of margin; write within 10 ns | no error; at least 385 mV write, 315 mV read; writes in 0.24 to 0.69 ns | CI, cell_margin, three samples a corner, schematic |
