@@ -570,10 +570,12 @@ The first VCTRL step at the cold, high-supply corner
 The canary bench at ss, 1.98 V, 0 C with res and cap high (``signoff sim signoff/avertbitloss.toml
 canary --corner ss_cold --at vdd=1.98``, extracted set, nominal die) finds code 0 at 202 mV and
 code 1 at 228 mV, a step of 26 mV against the row's 25 mV, while every other step there lies at 23
-to 24 mV and every step at CI's five corners at 8 to 24 mV. Code 1 lifts VCTRL by about 76 mV at
-once, five resistor segments of the string (``spice/vctrl_dac.spice``), sized on a slope of 0.1 to
-0.4 mV of failure voltage per mV of VCTRL near VCTRL = 0; cold at the high supply the slope over
-that tap is 26 / 76 = 0.34, where 25 mV allows 0.33. CI runs the canary bench at its five corners
-only, whose ss_cold point lies at 1.62 V, so the miss did not show there.
+to 24 mV and every step at CI's five corners at 8 to 24 mV (clean-clone CI run). Code 1 lifts
+VCTRL by about 76 mV at once, five resistor segments of the string, sized on a slope of 0.1 to 0.4
+mV of failure voltage per mV of VCTRL near VCTRL = 0 (the design values in the comments of
+``spice/vctrl_dac.spice``; the bench does not print VCTRL, so the tap was not measured at this
+point). Over a 76 mV tap a 26 mV step is a slope of 0.34, where 25 mV allows 0.33. CI runs the
+canary bench at its five corners only, whose ss_cold point lies at 1.62 V, so the miss did not
+show there.
 Fix: none yet; the row stands open in ``signoff/pending`` (canary_step_range) until the first tap
 is redrawn.

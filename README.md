@@ -52,7 +52,8 @@ not yet built, stand in `signoff/pending`.
 | flow_route | 0 violations | 0 | CI, flow script, ORFS sky130hd, 339 cells (`doc/controller.rst`) |
 | flow_setup, flow_hold | at least 0 ns | setup 797.8 ns, hold 0.202 ns (worst of slow and fast, 5% derate) | CI, flow script, routed controller with extracted parasitics |
 
-Every figure of the table comes from a whole `.ci/run` on a clean clone with an empty HOME
+Every figure of the table, but the 26 mV step at ss, 1.98 V, 0 C (a `signoff sim` run of the
+canary bench, named in its row), comes from a whole `.ci/run` on a clean clone with an empty HOME
 of the fourth attempt of the canary set, which took 3,759 s on 8 cores and 343 CPU minutes (a
 first run of the same circuit gave the same figures in 3,922 s and 389 CPU minutes). Its
 `signoff run signoff/avertbitloss.toml` (three mismatch samples at each corner for the retention
